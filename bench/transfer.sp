@@ -1,81 +1,59 @@
 * kei-split transfer, 16 levels and zero input
 
-.include ../ip/bias.sp
-.include ../ip/refs.sp
-.include ../ip/clkgen.sp
-.include ../ip/drivers.sp
-.include ../ip/split_dac.sp
-.include ../ip/preamp.sp
-.include ../ip/latch.sp
-.include ../ip/sar_logic.sp
-.include ../ip/kei_split.sp
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include converter.inc
 
-* supplies through their source impedances
-VSUP SUP 0 pwl(0 0 1u {vdd})
-RSUP SUP VDD 1
-VREFS REFS 0 pwl(0 0 1u {vref})
-RREFS REFS VREF 20
-
-* clock and reset
-VCLK CLKS 0 pulse(0 {vdd} 2u 1n 1n 499n 1u)
-RCLK CLKS CLK 50
-VRST RSTS 0 pwl(0 0 1.5u 0 1.51u {vdd})
-RRST RSTS RST_N 1k
+* clock high (tracking) while VCM settles, then 1 MHz from 12 us
+VCLK CLKS 0 pwl(
++ 0u 0 1.2u 0 1.201u {vdd} 12.5u {vdd} 12.501u 0 13u 0
++ 13.001u {vdd} 13.5u {vdd} 13.501u 0 14u 0 14.001u {vdd} 14.5u {vdd}
++ 14.501u 0 15u 0 15.001u {vdd} 15.5u {vdd} 15.501u 0 16u 0
++ 16.001u {vdd} 16.5u {vdd} 16.501u 0 17u 0 17.001u {vdd} 17.5u {vdd}
++ 17.501u 0 18u 0 18.001u {vdd} 18.5u {vdd} 18.501u 0 19u 0
++ 19.001u {vdd} 19.5u {vdd} 19.501u 0 20u 0 20.001u {vdd} 20.5u {vdd}
++ 20.501u 0 21u 0 21.001u {vdd} 21.5u {vdd} 21.501u 0 22u 0
++ 22.001u {vdd} 22.5u {vdd} 22.501u 0 23u 0 23.001u {vdd} 23.5u {vdd}
++ 23.501u 0 24u 0 24.001u {vdd} 24.5u {vdd} 24.501u 0 25u 0
++ 25.001u {vdd} 25.5u {vdd} 25.501u 0 26u 0 26.001u {vdd} 26.5u {vdd}
++ 26.501u 0 27u 0 27.001u {vdd} 27.5u {vdd} 27.501u 0 28u 0
++ 28.001u {vdd} 28.5u {vdd} 28.501u 0 29u 0 29.001u {vdd})
 
 * differential input at 0.6 V common mode; level k is held from the clock rise before its hold edge
 VINPS INPS 0 pwl(
-+ 0n 0.050000 3005n 0.050000 3025n 0.123333 4005n 0.123333
-+ 4025n 0.196667 5005n 0.196667 5025n 0.270000 6005n 0.270000
-+ 6025n 0.343333 7005n 0.343333 7025n 0.416667 8005n 0.416667
-+ 8025n 0.490000 9005n 0.490000 9025n 0.563333 10005n 0.563333
-+ 10025n 0.636667 11005n 0.636667 11025n 0.710000 12005n 0.710000
-+ 12025n 0.783333 13005n 0.783333 13025n 0.856667 14005n 0.856667
-+ 14025n 0.930000 15005n 0.930000 15025n 1.003333 16005n 1.003333
-+ 16025n 1.076667 17005n 1.076667 17025n 1.150000 18005n 1.150000
-+ 18025n 0.600000)
-RINP INPS VINP 100
++ 0n 0.050000 13005n 0.050000 13025n 0.123333 14005n 0.123333
++ 14025n 0.196667 15005n 0.196667 15025n 0.270000 16005n 0.270000
++ 16025n 0.343333 17005n 0.343333 17025n 0.416667 18005n 0.416667
++ 18025n 0.490000 19005n 0.490000 19025n 0.563333 20005n 0.563333
++ 20025n 0.636667 21005n 0.636667 21025n 0.710000 22005n 0.710000
++ 22025n 0.783333 23005n 0.783333 23025n 0.856667 24005n 0.856667
++ 24025n 0.930000 25005n 0.930000 25025n 1.003333 26005n 1.003333
++ 26025n 1.076667 27005n 1.076667 27025n 1.150000 28005n 1.150000
++ 28025n 0.600000)
 VINNS INNS 0 pwl(
-+ 0n 1.150000 3005n 1.150000 3025n 1.076667 4005n 1.076667
-+ 4025n 1.003333 5005n 1.003333 5025n 0.930000 6005n 0.930000
-+ 6025n 0.856667 7005n 0.856667 7025n 0.783333 8005n 0.783333
-+ 8025n 0.710000 9005n 0.710000 9025n 0.636667 10005n 0.636667
-+ 10025n 0.563333 11005n 0.563333 11025n 0.490000 12005n 0.490000
-+ 12025n 0.416667 13005n 0.416667 13025n 0.343333 14005n 0.343333
-+ 14025n 0.270000 15005n 0.270000 15025n 0.196667 16005n 0.196667
-+ 16025n 0.123333 17005n 0.123333 17025n 0.050000 18005n 0.050000
-+ 18025n 0.600000)
-RINN INNS VINN 100
++ 0n 1.150000 13005n 1.150000 13025n 1.076667 14005n 1.076667
++ 14025n 1.003333 15005n 1.003333 15025n 0.930000 16005n 0.930000
++ 16025n 0.856667 17005n 0.856667 17025n 0.783333 18005n 0.783333
++ 18025n 0.710000 19005n 0.710000 19025n 0.636667 20005n 0.636667
++ 20025n 0.563333 21005n 0.563333 21025n 0.490000 22005n 0.490000
++ 22025n 0.416667 23005n 0.416667 23025n 0.343333 24005n 0.343333
++ 24025n 0.270000 25005n 0.270000 25025n 0.196667 26005n 0.196667
++ 26025n 0.123333 27005n 0.123333 27025n 0.050000 28005n 0.050000
++ 28025n 0.600000)
 
-XDUT VDD 0 VREF VINP VINN CLK RST_N
-+ CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID kei_split
-
-* output pins drive a pad-side load
-CL9 CODE9 0 20f
-CL8 CODE8 0 20f
-CL7 CODE7 0 20f
-CL6 CODE6 0 20f
-CL5 CODE5 0 20f
-CL4 CODE4 0 20f
-CL3 CODE3 0 20f
-CL2 CODE2 0 20f
-CL1 CODE1 0 20f
-CL0 CODE0 0 20f
-CLV VALID 0 20f
+.options klu
 
 .control
 set num_threads=1
-save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
+save v(halfvdd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 + v(xdut.xdac.lp) v(xdut.xdac.ln)
-tran 1n 19.2u
+tran 1n 29.2u
 
 * read each code 100 ns after the clock rise that ends its conversion
-let half = vdd / 2
+let half = v(halfvdd)[0]
 let invalid = 0
 echo "# differential input (V) and code" > levels.txt
 let k = 0
 while k lt 17
-  let tread = 3.1u + k * 1u
+  let tread = 13.1u + k * 1u
   let code = 0
   let bit = 0
   while bit lt 10
@@ -83,8 +61,8 @@ while k lt 17
     let code = code + (level gt half) * 2^bit
     let bit = bit + 1
   end
-  meas tran valid find v(valid) at=$&tread
-  let invalid = invalid + (valid lt half)
+  meas tran flag find v(valid) at=$&tread
+  let invalid = invalid + (flag lt half)
   if k lt 16
     let vd = -1.1 + 2.2 * k / 15
     echo "$&vd $&code" >> levels.txt
@@ -96,10 +74,10 @@ end
 echo "invalid_codes = $&invalid"
 
 * LSB node range over the conversions
-meas tran lp_min min v(xdut.xdac.lp) from=2u to=19u
-meas tran ln_min min v(xdut.xdac.ln) from=2u to=19u
-meas tran lp_max max v(xdut.xdac.lp) from=2u to=19u
-meas tran ln_max max v(xdut.xdac.ln) from=2u to=19u
+meas tran lp_min min v(xdut.xdac.lp) from=12u to=29u
+meas tran ln_min min v(xdut.xdac.ln) from=12u to=29u
+meas tran lp_max max v(xdut.xdac.lp) from=12u to=29u
+meas tran ln_max max v(xdut.xdac.ln) from=12u to=29u
 let lsb_min = min(lp_min, ln_min)
 let lsb_max = max(lp_max, ln_max)
 echo "lsb_node_min_v = $&lsb_min"

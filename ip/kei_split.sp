@@ -1,6 +1,6 @@
 * kei-split converter
 
-.subckt kei_split VDD VSS VREF VINP VINN CLK RST_N
+.subckt kei_split VDD VDDD VSS VREF VINP VINN CLK RST_N
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID
 
 * references and bias
@@ -24,8 +24,8 @@ Xdac VDD VSS VREF VCM VINP VINN TOPP TOPN TOPSW TOPSWB INSW INSWB
 Xpreamp VDD VSS TOPN TOPP NBIAS OUTP OUTN preamp
 Xlatch VDD VSS OUTP OUTN CLKL DOUT READY latch
 
-* SAR loop and output register
-Xlogic VDD VSS RST_N CLKB TRACK READY DOUT VALID DONE
+* SAR loop and output register, on the logic supply
+Xlogic VDDD VSS RST_N CLKB TRACK READY DOUT VALID DONE
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 sar_logic
 

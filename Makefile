@@ -1,0 +1,22 @@
+# kei-split build and tests
+
+RTL := rtl/sar_loop.sv rtl/kei_split_digital.sv rtl/kei_split_cosim.sv
+
+.PHONY: all rtl test
+
+all: rtl
+
+rtl: build/rtl/kei_split_cosim.so
+
+# Build the loop for d_cosim
+# vlnggen names the library after its first argument ending in .v, so the wrapper is copied under that name.
+build/rtl/kei_split_cosim.so: $(RTL)
+	rm -rf build/rtl
+	mkdir -p build/rtl
+	cp rtl/sar_loop.sv rtl/kei_split_digital.sv build/rtl/
+	cp rtl/kei_split_cosim.sv build/rtl/kei_split_cosim.v
+	cd build/rtl && ngspice -- vlnggen -Wall sar_loop.sv kei_split_digital.sv kei_split_cosim.v > vlnggen.log 2>&1
+	@test -f $@ || { cat build/rtl/vlnggen.log; echo "vlnggen did not build $@"; exit 1; }
+
+test: rtl
+	tclsh tests/run.tcl
