@@ -20,3 +20,22 @@ build/rtl/kei_split_cosim.so: $(RTL)
 
 test: rtl
 	tclsh tests/run.tcl
+
+.PHONY: transfer check
+
+# Convert the 16 levels at typical
+transfer: rtl
+	signoff sim signoff/kei_split.toml transfer --corner tt
+
+# Run the tests, then every configuration in sign-off
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: test
+	@for config in $(CONFIGS); do \
+	    echo "check: signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+.PHONY: clean
+clean:
+	rm -rf build

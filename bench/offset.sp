@@ -98,6 +98,9 @@ let trip_mv = (low + high) / 2 * 1000
 let vos_mv = trip_mv + lsb / 2 * 1000
 echo "trip_mv = $&trip_mv"
 echo "vos_mv = $&vos_mv"
+
+* record the run time for the CI log
+rusage totalcputime
 .endc
 
 .end

@@ -37,6 +37,9 @@ echo "idle_ua = $&idle_ua"
 echo "idd_ua = $&idd_ua"
 echo "iref_ua = $&iref_ua"
 echo "logic_buffers_ua = $&logic_ua"
+
+* record the run time for the CI log
+rusage totalcputime
 .endc
 
 .end

@@ -56,6 +56,9 @@ let settle_us = settle * 1e6
 let ibias_ua = itail[n-1] * 1e6
 echo "settle_us = $&settle_us"
 echo "ibias_ua = $&ibias_ua"
+
+* record the run time for the CI log
+rusage totalcputime
 .endc
 
 .end

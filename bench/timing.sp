@@ -58,6 +58,9 @@ if missing eq 0
 else
   echo "a conversion made fewer than ten decisions, so no time is printed"
 end
+
+* record the run time for the CI log
+rusage totalcputime
 .endc
 
 .end

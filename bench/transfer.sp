@@ -82,6 +82,9 @@ let lsb_min = min(lp_min, ln_min)
 let lsb_max = max(lp_max, ln_max)
 echo "lsb_node_min_v = $&lsb_min"
 echo "lsb_node_max_v = $&lsb_max"
+
+* record the run time for the CI log
+rusage totalcputime
 .endc
 
 .end

@@ -1,0 +1,112 @@
+kei-split design review
+=======================
+
+The plan was reviewed before design work, and a second set of cases was read against the plan and the
+specification later. The table keeps each fault that held, the fix, and the run or test that covers it.
+A cover that is not built yet is named with its reason and stands on the pending list.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the whole array sampling and the LSB node reset to VCM, the LSB node reaches -0.53 V and
+       1.73 V at +1.1 V input, and the reset switch leaks through its channel and junction.
+     - serious
+     - Only the MSB array and one sampling unit a side take the input. The LSB array rests at its first
+       trial state while tracking, and its node is reset to that rail.
+     - transfer bench prints ``lsb_node_min_v`` and ``lsb_node_max_v`` at every corner.
+   * - R2
+     - A bias-driven settling delay shrinks when hot while the ground switches slow down, so 2 to 4 time
+       constants remain at ss_hot.
+     - serious
+     - The latch clock waits for the later of an RC timer (res_high_po and MIM) and replicas of the MSB
+       ground and VREF switches.
+     - transfer at ss_hot, timing at ss_cold and ss_hot.
+   * - R3
+     - Without a reset the output register is unknown, and conversions that never finished were taken
+       as valid.
+     - serious
+     - RST_N resets the loop and the output register, and VALID is DONE taken at the clock edge.
+     - transfer bench counts ``invalid_codes``. The Icarus reset test and the loop bench case without
+       READY are not built yet (pending rows ``reset`` and ``loop``).
+   * - R4
+     - Offset bisections on the whole converter cost 60 to 110 core-minutes.
+     - serious
+     - The offset bench runs the array, switches and comparator alone, without d_cosim, with a 60 ns
+       tracking phase.
+     - offset bench; CI prints the CPU time of every bench run.
+   * - R5
+     - The SNDR budget was worked at 0 dBFS.
+     - minor
+     - Budget redone at -0.5 dBFS.
+     - model bench, not built yet (pending rows ``sndr`` and ``dnl``).
+   * - R6
+     - A pfet_01v8_lvt input pair cannot reach the offset limit.
+     - serious
+     - NMOS input pair of 10 um2 a device at a 0.9 V input common mode.
+     - offset bench (30 samples), and the noise bench prints the tail headroom at every corner.
+   * - R7
+     - READY would run faster than the 100 MHz strobe at fast corners.
+     - minor
+     - The RC timer keeps the READY period at 10 ns or more.
+     - timing bench prints ``ready_period_min_ns``.
+   * - R8
+     - Zero input lies on the 511 to 512 threshold.
+     - minor
+     - A half-LSB shift from the termination. The plan's P-side termination moving from ground to VREF
+       shifts the threshold the wrong way (zero input reads 511), so the N-side termination moves from
+       ground to VREF at the hold edge instead.
+     - transfer bench converts 0 V and prints ``zero_code``.
+   * - R9
+     - Planted faults were aimed at checks that could not see them.
+     - serious
+     - Each fault is aimed at a row that runs at every corner where it is planted.
+     - the start-up fault fails the startup row. The other three faults are not built yet (pending).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Both sampling units go to ground at the hold edge, so the N side loses 1.2 V x Cu and zero input
+       reads about 496 (16 LSB offset), with the negative end clipped.
+     - serious
+     - The P-side sampling unit goes to ground and the N-side one to VREF.
+     - transfer bench ``zero_code``, unfitted.
+   * - C2
+     - The output register captures on the same CLK edge that resets the loop.
+     - serious
+     - TRACK, the loop reset, rises about 4 ns after the buffered clock through an RC delay, and the
+       drivers are tristated by EN, which falls directly from the clock.
+     - transfer bench (codes read from the output register). The flow's minimum-delay check is not built
+       yet (pending row ``hold_slack``).
+   * - C3
+     - The settling replica copies the ground switch, while the weaker PMOS switch to VREF does not track.
+     - serious
+     - The clock generator has a scaled PMOS VREF switch and MIM replica beside the ground switch replica,
+       and the latch clock waits for both and for the RC timer.
+     - transfer at ss, -40 C, 1.98 V, low passives, run once outside CI (see the design notes).
+   * - C4
+     - The READY-to-CODE delay of the logic is missing from the settling budget.
+     - serious
+     - The logic's bridges and buffers give about 3 ns from READY to the trial code in ngspice, inside the
+       settling delay of the RC timer.
+     - transfer and timing benches. The 3 ns constraint in the flow is not built yet (pending row
+       ``setup_slack``).
