@@ -19,8 +19,8 @@ VSUP VDD 0 {vdd}
 VREFS REFS 0 {vref}
 RREFS REFS VREF 20
 
-* one hold edge at 60 ns; the operating point is the tracking state
-VCLK CLKS 0 pwl(0 {vdd} 60n {vdd} 61n 0)
+* one hold edge at 30 ns; the operating point is the tracking state
+VCLK CLKS 0 pwl(0 {vdd} 30n {vdd} 31n 0)
 RCLK CLKS CLK 50
 
 * inputs through 100 ohm a side
@@ -66,18 +66,19 @@ CLREADY READY 0 5f
 set num_threads=1
 save v(halfvdd) v(lsbref) v(dout) v(ready)
 
-* bisect the input at which the first decision flips, from -20 mV to +20 mV
-let low = -0.02
-let high = 0.02
+* bisect the input at which the first decision flips, from -32 mV to +32 mV
+* Ten steps resolve 62.5 uV and keep a sample under a CPU-minute.
+let low = -0.032
+let high = 0.032
 let step = 0
-while step lt 11
+while step lt 10
   let middle = (low + high) / 2
   alterparam vd = $&middle
   reset
-  tran 0.1n 100n
+  tran 0.1n 60n
   let half = v(halfvdd)[0]
   let decided = -1
-  meas tran decided when v(ready)=$&half rise=1 td=60n
+  meas tran decided when v(ready)=$&half rise=1 td=30n
   if decided lt 0
     echo "the latch did not decide at vd = $&middle"
     quit 1
@@ -90,6 +91,16 @@ while step lt 11
     let low = middle
   end
   let step = step + 1
+end
+
+* fail a sample whose trip point lies outside the search range
+if low lt -0.0319
+  echo "the trip point lies below -32 mV"
+  quit 1
+end
+if high gt 0.0319
+  echo "the trip point lies above +32 mV"
+  quit 1
 end
 
 * subtract the designed trip point of the MSB trial, half an LSB below zero

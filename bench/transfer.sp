@@ -73,13 +73,21 @@ while k lt 17
 end
 echo "invalid_codes = $&invalid"
 
-* LSB node range over the conversions
-meas tran lp_min min v(xdut.xdac.lp) from=12u to=29u
-meas tran ln_min min v(xdut.xdac.ln) from=12u to=29u
-meas tran lp_max max v(xdut.xdac.lp) from=12u to=29u
-meas tran ln_max max v(xdut.xdac.ln) from=12u to=29u
-let lsb_min = min(lp_min, ln_min)
-let lsb_max = max(lp_max, ln_max)
+* LSB node range while the reset switches are open, from each hold edge to the next clock rise
+let lsb_min = 10
+let lsb_max = -10
+let k = 0
+while k lt 17
+  let from = 12.502u + k * 1u
+  let to = 13u + k * 1u
+  meas tran lp_low min v(xdut.xdac.lp) from=$&from to=$&to
+  meas tran ln_low min v(xdut.xdac.ln) from=$&from to=$&to
+  meas tran lp_high max v(xdut.xdac.lp) from=$&from to=$&to
+  meas tran ln_high max v(xdut.xdac.ln) from=$&from to=$&to
+  let lsb_min = min(lsb_min, min(lp_low, ln_low))
+  let lsb_max = max(lsb_max, max(lp_high, ln_high))
+  let k = k + 1
+end
 echo "lsb_node_min_v = $&lsb_min"
 echo "lsb_node_max_v = $&lsb_max"
 

@@ -23,7 +23,8 @@ Findings of the first review
      - serious
      - Only the MSB array and one sampling unit a side take the input. The LSB array rests at its first
        trial state while tracking, and its node is reset to that rail.
-     - transfer bench prints ``lsb_node_min_v`` and ``lsb_node_max_v`` at every corner.
+     - transfer bench prints ``lsb_node_min_v`` and ``lsb_node_max_v`` from each hold edge to the next clock
+       rise at every corner (-0.079 V and 1.266 V at tt).
    * - R2
      - A bias-driven settling delay shrinks when hot while the ground switches slow down, so 2 to 4 time
        constants remain at ss_hot.
@@ -41,9 +42,9 @@ Findings of the first review
    * - R4
      - Offset bisections on the whole converter cost 60 to 110 core-minutes.
      - serious
-     - The offset bench runs the array, switches and comparator alone, without d_cosim, with a 60 ns
-       tracking phase.
-     - offset bench; CI prints the CPU time of every bench run.
+     - The offset bench runs the array, switches and comparator alone, without d_cosim, starting from the
+       tracking operating point with the hold edge at 30 ns.
+     - offset bench, 43 s of CPU a sample at tt; CI prints the CPU time of every bench run.
    * - R5
      - The SNDR budget was worked at 0 dBFS.
      - minor
@@ -52,13 +53,15 @@ Findings of the first review
    * - R6
      - A pfet_01v8_lvt input pair cannot reach the offset limit.
      - serious
-     - NMOS input pair of 10 um2 a device at a 0.9 V input common mode.
-     - offset bench (30 samples), and the noise bench prints the tail headroom at every corner.
+     - NMOS input pair at a 0.9 V input common mode, 40 um by 0.5 um a device, sized for noise.
+     - offset bench (30 samples, sigma 2.52 mV at tt), and the noise bench prints the tail headroom at every
+       corner.
    * - R7
      - READY would run faster than the 100 MHz strobe at fast corners.
      - minor
      - The RC timer keeps the READY period at 10 ns or more.
-     - timing bench prints ``ready_period_min_ns``.
+     - timing bench prints ``ready_period_min_ns`` (24.9 ns at ss_cold in CI, and 12.4 ns at ff_cold in a run
+       outside CI, because the row times the slow corners only).
    * - R8
      - Zero input lies on the 511 to 512 threshold.
      - minor
@@ -102,7 +105,8 @@ Cases of the second review
      - serious
      - The clock generator has a scaled PMOS VREF switch and MIM replica beside the ground switch replica,
        and the latch clock waits for both and for the RC timer.
-     - transfer at ss, -40 C, 1.98 V, low passives, run once outside CI (see the design notes).
+     - transfer at ss, -40 C, 1.98 V, low passives, run once outside CI: 1.13 LSB after the fit, zero input
+       reads 512 (see the design notes).
    * - C4
      - The READY-to-CODE delay of the logic is missing from the settling budget.
      - serious

@@ -1,0 +1,94 @@
+# kei-split design notes
+
+Each design failure met while the converter was brought up is kept here with its cause and its fix.
+A figure names the bench, the corner and whether it came from the schematic. Every run below is on the
+schematic with transistors, through `signoff sim`, unless it says otherwise.
+
+## Clock generator
+
+**ARM never rose.** The READY stretch that blocks the next latch clock was first built with an odd number of
+inversions, so its output sat in the blocking state after the first decision and the latch clock stayed low.
+The stretch is now two stages (RS1, RS2) and ARM is taken from RS2, which has the polarity that releases.
+
+**Latch fired before VREF bits settled (second review, case 3).** A replica of the NMOS ground switch alone
+speeds up with supply, while the PMOS switch to VREF keeps a gate drive of VREF whatever the supply. The clock
+generator now holds a scaled PMOS VREF switch and MIM replica (RP, three units) beside the NMOS replica (RN,
+four units), and the latch clock waits for the later of both replicas and of the RC timer (66 kOhm of
+res_high_po against 300 fF, about 15 ns). The crossing of slow process, -40 C, 1.98 V and low passives is
+recorded below under Crossings.
+
+## Array and references
+
+**Zero input read 496 (second review, case 1).** With both sampling units grounded at the hold edge, the N side
+lost 1.2 V times one unit against the P side. The P-side sampling unit now goes to ground and the N-side unit
+to VREF. The transfer bench converts 0 V differential and prints `zero_code` without any fit.
+
+**Zero input on the 511 to 512 threshold.** The half-LSB shift was first placed on the P-side termination,
+which moved the threshold the wrong way and gave 511. The N-side termination now goes from ground to VREF at
+the hold edge.
+
+**The first conversions after power-up were wrong.** VCM is a divider of 4 uA into a 20 pF decoupling MIM,
+and it took about 10 us after the supply ramp to settle. At 2.5 us it was 0.70 V, and the first level of
+-1.1 V read 41 against 43.2 ideal (transfer, tt, before the bench change). VCM only sets the top plates while
+tracking, so the slow start costs no accuracy once settled. The benches start converting at 12 us, and the
+datasheet asks for 10 us from the reference to the first valid code.
+
+**LSB node range read over the whole run.** The first transfer bench took the LSB-node range over the whole
+run and printed -0.66 V (transfer, tt). That dip happens while tracking, when the loop's reset returns the LSB
+bits to their rest state and the reset switch is already on, so the node is clamped back to its rail and
+holds no charge that counts. The bench now reads the range from each hold edge to the next clock rise, where
+the reset switches are open. There the lowest is -0.079 V and the highest 1.266 V (transfer, tt), which
+forward-biases no junction of the reset switches.
+
+**VCM disturbance.** The top-plate switches kick VCM by up to 1.6 mV at ff_hot for a few nanoseconds, and
+0.034 mV remain at the hold edge.
+
+## Comparator
+
+**Latch hysteresis.** The first SR latch drove a floating NMOS, and a large previous decision biased the
+next one. The SR latch now drives grounded NMOS devices, and the overload recovery is 7.6 ns at ss_hot
+(latch alone, 10 mV after a full-scale decision).
+
+**DOUT too close to READY.** The loop clocks DOUT on READY, and the first latch had READY and DOUT rising
+together. READY is now delayed through a small RC, so DOUT is stable at least 0.36 ns before READY (latch,
+ss_cold and ff_hot).
+
+**Preamplifier noise.** A 10 um2 input pair gave 0.36 mV rms (noise, ss_hot), above the specification's
+0.35 mV. The pair is now 40 um by 0.5 um a device, which gives 0.217 mV at tt and 0.256 mV at ff_hot.
+
+## Bias
+
+**Start-up clamp at ss_cold.** The first start-up device tied PBIAS to NBIAS, and at ss_cold it held the
+bias at a wrong point. The start-up leg now pulls PBIAS towards VSS until NBIAS rises.
+
+**Long PMOS out of model range.** A PMOS of L = 20 um gave a Pclm error in the kit's models. The device is
+three series PMOS of L = 8 um.
+
+**Start-up fault too weak.** Before the NBIAS decoupling MIM was added, the planted start-up fault still
+started from leakage within the bench. With the decoupling capacitor the faulty bias stays off and the
+startup row fails at every corner.
+
+## Logic and co-simulation
+
+**XSPICE time step too small.** Round bridge and d_cosim delays landed on the same time points as the clock
+edges and stopped ngspice with "timestep too small". The delays are 0.513 ns (adc_bridge), 2.13 ns (d_cosim)
+and 0.307 ns (dac_bridge).
+
+**False VALID at start-up.** Verilator starts every register at zero, and DONE taken as the inverse OR of
+the one-hot pointer was then high before the first conversion. DONE is now bit 0 of the pointer, so the
+all-zero state is idle with DONE low.
+
+**Reset needs an edge.** The asynchronous resets act on an edge in simulation, so an RST_N held low from time
+zero left the outputs unknown in Icarus. The loop testbench drops RST_N after time zero, and the converter
+benches hold RST_N low until 1.5 us and release it through 1 kOhm.
+
+**Icarus and $isunknown.** Icarus 13 reports a concatenation as unknown under $isunknown. The loop testbench
+gathers the outputs into one vector before it checks them.
+
+## Crossings
+
+**Slow process, -40 C, 1.98 V, low passives (second review, case 3).** The transfer bench was run once at this
+crossing, outside CI, with an extra corner added to a scratch copy of the limits. The error after the endpoint
+fit is 1.13 LSB against 0.6 LSB at tt, zero input reads 512, and no code is invalid. Two levels read one code
+off their tt result (732 for 731.0 ideal, 793 for 793.6 ideal). The row is met there, so the circuit was not
+changed. The other crossings of the specification's ranges are not run yet and stay on the pending list.
