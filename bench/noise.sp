@@ -94,6 +94,9 @@ if $gain > 0 and $bw > 0 and vcm_low > 0
 else
   echo "noise bench: a measurement failed, no figures printed"
 end
+
+* record the run time for the CI log
+rusage totalcputime
 .endc
 
 .end

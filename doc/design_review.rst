@@ -105,8 +105,8 @@ Cases of the second review
      - serious
      - The clock generator has a scaled PMOS VREF switch and MIM replica beside the ground switch replica,
        and the latch clock waits for both and for the RC timer.
-     - transfer at ss, -40 C, 1.98 V, low passives, run once outside CI: 1.13 LSB after the fit, zero input
-       reads 512 (see the design notes).
+     - transfer at ss, -40 C, 1.98 V, low passives, run outside CI: 1.53 LSB after the fit with the lvt
+       top-plate switch (1.13 LSB before it), zero input reads 512 (see the design notes).
    * - C4
      - The READY-to-CODE delay of the logic is missing from the settling budget.
      - serious

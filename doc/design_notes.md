@@ -40,6 +40,17 @@ holds no charge that counts. The bench now reads the range from each hold edge t
 the reset switches are open. There the lowest is -0.079 V and the highest 1.266 V (transfer, tt), which
 forward-biases no junction of the reset switches.
 
+**Top plates kept the last conversion at ss_cold (transfer 6.4 LSB).** The first CI run on a clean clone
+missed the transfer row at ss_cold (1.62 V, -40 C, high passives) with 6.4 LSB after the fit and zero input
+reading 524, while the four other corners gave 0.6 LSB. A scratch run at ss_cold that converted -1.1 V, then
+0 V three times, then +1.1 V and 0 V three times read 500, 511, 512 and 524, 513, 512: each code carried part
+of the one before. The bottom plates had settled to within 0.04 mV of the input at the hold edge, but the
+top-plate difference was still 23 mV, falling with a time constant of about 230 ns over the 500 ns of
+tracking. At 0.9 V from a 1.62 V supply the top-plate switch to VCM was nearly off: the standard PMOS with its
+well at VDD gave 1.2 Mohm um and the lvt NMOS with its body at ground was held off by its body effect (DC
+operating point at ss, -40 C). The PMOS of the switch is now a pfet_01v8_lvt of 4 um by 0.35 um, 26 kohm um
+there, so about 6.5 kohm and 8 ns on the 1.2 pF plate.
+
 **VCM disturbance.** The top-plate switches kick VCM by up to 1.6 mV at ff_hot for a few nanoseconds, and
 0.034 mV remain at the hold edge.
 
@@ -87,8 +98,13 @@ gathers the outputs into one vector before it checks them.
 
 ## Crossings
 
-**Slow process, -40 C, 1.98 V, low passives (second review, case 3).** The transfer bench was run once at this
-crossing, outside CI, with an extra corner added to a scratch copy of the limits. The error after the endpoint
-fit is 1.13 LSB against 0.6 LSB at tt, zero input reads 512, and no code is invalid. Two levels read one code
-off their tt result (732 for 731.0 ideal, 793 for 793.6 ideal). The row is met there, so the circuit was not
-changed. The other crossings of the specification's ranges are not run yet and stay on the pending list.
+**Slow process, -40 C, 1.98 V, low passives (second review, case 3).** The transfer bench was run at this
+crossing outside CI, with an extra corner added to a scratch copy of the limits. With the first top-plate
+switch the error after the endpoint fit was 1.13 LSB. After the switch change above it is 1.53 LSB against
+0.6 LSB at tt, zero input reads 512, and no code is invalid. Three levels read one code off their tt result:
+732 (731 at tt, 731.0 ideal), 793 (794, 793.6) and 920 (919, 918.8). A scratch run at the same crossing that
+converted +0.953 V three times in a row read 919 each time, so the 920 of the sweep comes from the level
+before it, a disturbance under half an LSB at an input 0.26 LSB from a code edge; doubling the RC timer in
+that scratch run read 919, 918 and 919, no closer to the sweep's 920, so a longer settling delay does not
+explain it. The row is met there. The
+other crossings of the specification's ranges are not run yet and stay on the pending list.
