@@ -30,18 +30,19 @@ their own timing.
 
 ## Results
 
-Every figure below is from the schematic with transistors at the corner named, run with
-`signoff sim signoff/kei_split.toml BENCH --corner CORNER`. The array is not drawn yet, so no figure is from an
+Every figure below is from the schematic with transistors at the corner named, from `signoff run` in
+`.ci/run` on a clean clone, unless the row says otherwise. The array is not drawn yet, so no figure is from an
 extracted layout, and the real-number model is not written yet.
 
 | Figure | Limit | Result | Bench, corner |
 |---|---|---|---|
-| Transfer, 16 levels over plus and minus 1.1 V, endpoint fit | at most 2 LSB | 0.6 LSB | transfer, tt |
-| Code at 0 V differential, unfitted | 512 | 512 | transfer, tt |
-| Comparator input-referred noise | at most 0.35 mV rms | 0.217 (tt) to 0.256 (ff_hot) mV | noise, all five corners |
-| Converter offset, 30 fixed-seed samples | sigma at most 3.5 mV | 2.52 mV | offset, tt |
+| Transfer, 16 levels over plus and minus 1.1 V, endpoint fit | at most 2 LSB | 0.6 LSB at each corner | transfer, all five corners |
+| Code at 0 V differential, unfitted | 512 | 512 at each corner | transfer, all five corners |
+| Transfer at slow process, -40 C, 1.98 V, low passives | at most 2 LSB | 1.53 LSB | transfer, a corner added to a scratch copy, outside CI |
+| Comparator input-referred noise | at most 0.35 mV rms | 0.192 (ff_cold) to 0.256 (ff_hot) mV | noise, all five corners |
+| Converter offset, 30 fixed-seed samples | sigma at most 3.5 mV | 2.70 mV | offset, tt |
 | Hold edge to the tenth decision | at most 450 ns | 250 (ss_cold), 273 (ss_hot) ns | timing |
-| Shortest READY period | at least 10 ns | 24.9 (ss_cold), 12.4 (ff_cold) ns | timing |
+| Shortest READY period | at least 10 ns | 24.95 (ss_cold), 27.1 (ss_hot); 12.4 (ff_cold, one run outside CI before the top-plate switch change) ns | timing |
 | Analog and driver supply current at 1 MS/s | at most 100 uA | 57.6 uA | power, tt |
 | Idle current, clock stopped high | | 48.1 uA | power, tt |
 | Reference current | | 9.7 uA | power, tt |
