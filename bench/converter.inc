@@ -26,7 +26,8 @@ VHALF HALFVDD 0 {vdd / 2}
 VRST RSTS 0 pwl(0 0 1.5u 0 1.51u {vdd})
 RRST RSTS RST_N 1k
 
-* clock through 50 ohm
+* clock high (tracking) from 1.2 us while VCM settles, then 1 MHz with its first hold edge at 12.5 us
+VCLK CLKS 0 pwl(0u 0 1.2u 0 1.201u {vdd} 12.5u {vdd} 12.501u 0 13u 0 13.001u {vdd} 13.5u {vdd} 13.501u 0 r=12.501u)
 RCLK CLKS CLK 50
 
 * inputs through 100 ohm a side

@@ -2,13 +2,6 @@
 
 .include converter.inc
 
-* clock high (tracking) while VCM settles, then 1 MHz from 12 us
-VCLK CLKS 0 pwl(
-+ 0u 0 1.2u 0 1.201u {vdd} 12.5u {vdd} 12.501u 0 13u 0
-+ 13.001u {vdd} 13.5u {vdd} 13.501u 0 14u 0 14.001u {vdd} 14.5u {vdd}
-+ 14.501u 0 15u 0 15.001u {vdd} 15.5u {vdd} 15.501u 0 16u 0
-+ 16.001u {vdd})
-
 * zero, both ends of the range and one LSB, one level a conversion
 VINPS INPS 0 pwl(
 + 0n 0.600000 13005n 0.600000 13025n 1.150000 14005n 1.150000
