@@ -28,7 +28,7 @@ RRST RSTS RST_N 1k
 
 * clock high (tracking) from 1.2 us while VCM settles, then 1 MHz with its first hold edge at 12.5 us, for
 * 17 conversions; each bench stops after the conversions it needs. The edges are listed: with a repeating
-* r= source the transistor benches ran 40 to 80 percent longer in CI.
+* r= source the transistor benches ran about 25 to 80 percent longer in two CI runs.
 VCLK CLKS 0 pwl(
 + 0u 0 1.2u 0 1.201u {vdd} 12.5u {vdd} 12.501u 0 13u 0
 + 13.001u {vdd} 13.5u {vdd} 13.501u 0 14u 0 14.001u {vdd} 14.5u {vdd}
