@@ -2,27 +2,29 @@
 
 .include converter.inc
 
-* differential input at 0.6 V common mode; level k is held from the clock rise before its hold edge
+* differential input at 0.6 V common mode
+* Convert the levels in the order 0, 8, 1, 9, ... 7, 15 and then 0 V, so that every conversion follows a step
+* of at least 1.03 V, the first one a step from level 8. Each level is applied 475 ns before its hold edge.
 VINPS INPS 0 pwl(
-+ 0n 0.050000 13005n 0.050000 13025n 0.123333 14005n 0.123333
-+ 14025n 0.196667 15005n 0.196667 15025n 0.270000 16005n 0.270000
-+ 16025n 0.343333 17005n 0.343333 17025n 0.416667 18005n 0.416667
-+ 18025n 0.490000 19005n 0.490000 19025n 0.563333 20005n 0.563333
-+ 20025n 0.636667 21005n 0.636667 21025n 0.710000 22005n 0.710000
-+ 22025n 0.783333 23005n 0.783333 23025n 0.856667 24005n 0.856667
-+ 24025n 0.930000 25005n 0.930000 25025n 1.003333 26005n 1.003333
-+ 26025n 1.076667 27005n 1.076667 27025n 1.150000 28005n 1.150000
-+ 28025n 0.600000)
++ 0n 0.636667 12005n 0.636667 12025n 0.050000 13005n 0.050000
++ 13025n 0.636667 14005n 0.636667 14025n 0.123333 15005n 0.123333
++ 15025n 0.710000 16005n 0.710000 16025n 0.196667 17005n 0.196667
++ 17025n 0.783333 18005n 0.783333 18025n 0.270000 19005n 0.270000
++ 19025n 0.856667 20005n 0.856667 20025n 0.343333 21005n 0.343333
++ 21025n 0.930000 22005n 0.930000 22025n 0.416667 23005n 0.416667
++ 23025n 1.003333 24005n 1.003333 24025n 0.490000 25005n 0.490000
++ 25025n 1.076667 26005n 1.076667 26025n 0.563333 27005n 0.563333
++ 27025n 1.150000 28005n 1.150000 28025n 0.600000)
 VINNS INNS 0 pwl(
-+ 0n 1.150000 13005n 1.150000 13025n 1.076667 14005n 1.076667
-+ 14025n 1.003333 15005n 1.003333 15025n 0.930000 16005n 0.930000
-+ 16025n 0.856667 17005n 0.856667 17025n 0.783333 18005n 0.783333
-+ 18025n 0.710000 19005n 0.710000 19025n 0.636667 20005n 0.636667
-+ 20025n 0.563333 21005n 0.563333 21025n 0.490000 22005n 0.490000
-+ 22025n 0.416667 23005n 0.416667 23025n 0.343333 24005n 0.343333
-+ 24025n 0.270000 25005n 0.270000 25025n 0.196667 26005n 0.196667
-+ 26025n 0.123333 27005n 0.123333 27025n 0.050000 28005n 0.050000
-+ 28025n 0.600000)
++ 0n 0.563333 12005n 0.563333 12025n 1.150000 13005n 1.150000
++ 13025n 0.563333 14005n 0.563333 14025n 1.076667 15005n 1.076667
++ 15025n 0.490000 16005n 0.490000 16025n 1.003333 17005n 1.003333
++ 17025n 0.416667 18005n 0.416667 18025n 0.930000 19005n 0.930000
++ 19025n 0.343333 20005n 0.343333 20025n 0.856667 21005n 0.856667
++ 21025n 0.270000 22005n 0.270000 22025n 0.783333 23005n 0.783333
++ 23025n 0.196667 24005n 0.196667 24025n 0.710000 25005n 0.710000
++ 25025n 0.123333 26005n 0.123333 26025n 0.636667 27005n 0.636667
++ 27025n 0.050000 28005n 0.050000 28025n 0.600000)
 
 .options klu
 
@@ -49,7 +51,8 @@ while k lt 17
   meas tran flag find v(valid) at=$&tread
   let invalid = invalid + (flag lt half)
   if k lt 16
-    let vd = -1.1 + 2.2 * k / 15
+    let index = floor(k / 2) + 8 * (k - 2 * floor(k / 2))
+    let vd = -1.1 + 2.2 * index / 15
     echo "$&vd $&code" >> levels.txt
   else
     echo "zero_code = $&code"

@@ -46,7 +46,7 @@ extracted layout, and the real-number model is not written yet.
 | Analog and driver supply current at 1 MS/s | at most 100 uA | 57.6 uA | power, tt |
 | Idle current, clock stopped high | | 48.1 uA | power, tt |
 | Reference current | | 9.7 uA | power, tt |
-| Start-up, supply ramp to bias within 5 % | at most 10 us | within the 1 us ramp | startup, all five corners |
+| Start-up, supply ramp to bias within 5 % | at most 10 us | within the 10 us ramp | startup, all five corners |
 
 The rows that are not met or not built yet are listed in `signoff/pending` with their reasons. The design
 review is kept in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.md`.
