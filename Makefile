@@ -36,6 +36,17 @@ check: test
 	    signoff run $$config || exit 1; \
 	done
 
+.PHONY: crossings offset-shares
+
+# Run each block's shortest bench at the crossings of the specification's ranges, outside CI
+# CROSSINGS_FLAGS=--schematic runs the schematic array in place of the extracted one.
+crossings: rtl
+	tclsh scripts/crossings.tcl
+
+# Split the offset sigma into the shares of the preamplifier pair, its loads and the latch, outside CI
+offset-shares:
+	tclsh scripts/offset_shares.tcl
+
 .PHONY: clean
 clean:
 	rm -rf build

@@ -1,0 +1,88 @@
+#!/usr/bin/env tclsh
+# Corner crossings
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+# The two crossings that the ranges allow beyond the five corners
+set crossings {
+    ss_cold_hv {process "ss" vdd 1.98 temp -40 res "low" cap "low"}
+    ff_hot_lv  {process "ff" vdd 1.62 temp 125 res "high" cap "high"}
+}
+
+# Shortest bench of each block, by configuration, and the extra timing corners
+set runs {
+    kei_split {transfer timing noise startup sampler} crossings
+    kei_split {timing} {tt ff_cold ff_hot}
+    split_dac {weights} crossings
+}
+
+set jobs [expr {[info exists env(CROSSINGS_JOBS)] ? $env(CROSSINGS_JOBS) : 4}]
+set flags [expr {[info exists env(CROSSINGS_FLAGS)] ? $env(CROSSINGS_FLAGS) : ""}]
+set out build/crossings
+file delete -force $out
+file mkdir $out
+
+# Copy each configuration with the crossing corners added
+foreach config {kei_split split_dac} {
+    set source signoff/$config.toml
+    if {![file exists $source]} {
+        puts stderr "crossings: $source is missing"
+        exit 1
+    }
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+    foreach {name corner} $crossings {
+        append text "\n\[\[corner\]\]\nname = \"$name\"\n"
+        dict for {key value} $corner {
+            append text [expr {[string is double $value] ? "$key = $value\n" : "$key = \"$value\"\n"}]
+        }
+        append text "params = {vref = 1.2}\n"
+    }
+    set channel [open $out/$config.toml w]
+    puts -nonewline $channel $text
+    close $channel
+    puts "crossings: wrote $out/$config.toml"
+}
+
+# Run each group and keep its printed figures
+set failed 0
+set index 0
+set summary {}
+foreach {config benches corners} $runs {
+    if {$corners eq "crossings"} {
+        set corners [dict keys $crossings]
+    }
+    incr index
+    set folder $out/run$index
+    set command [list signoff sim $out/$config.toml {*}$benches --corner [join $corners ,] -j $jobs --out $folder]
+    if {$flags ne ""} {
+        lappend command {*}$flags
+    }
+    puts "crossings: [join $command]"
+    set status [catch {exec {*}$command 2>@1} output]
+    set log [open $folder.log w]
+    puts $log $output
+    close $log
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+ \S+: |row |Not a sign-off)} $line]} {
+            lappend summary $line
+        }
+    }
+    if {$status != 0} {
+        puts "crossings: [join $benches] at [join $corners {, }] stopped (see $folder.log)"
+        incr failed
+    }
+}
+
+# Print and keep the summary
+set channel [open $out/summary.txt w]
+puts $channel [join $summary \n]
+close $channel
+puts [join $summary \n]
+if {$failed > 0} {
+    puts "crossings: $failed of $index groups stopped"
+    exit 1
+}
+puts "crossings: all $index groups ran; rows missed at a crossing are listed above and are not a failure of this target"
