@@ -36,12 +36,16 @@ check: test
 	    signoff run $$config || exit 1; \
 	done
 
-.PHONY: crossings offset-shares
+.PHONY: crossings offset-shares halfstep
 
 # Run each block's shortest bench at the crossings of the specification's ranges, outside CI
 # CROSSINGS_FLAGS=--schematic runs the schematic array in place of the extracted one.
 crossings: rtl
 	tclsh scripts/crossings.tcl
+
+# Run transfer and timing with half the time step beside the benches' own step, outside CI
+halfstep: rtl
+	tclsh scripts/halfstep.tcl
 
 # Split the offset sigma into the shares of the preamplifier pair, its loads and the latch, outside CI
 offset-shares:
