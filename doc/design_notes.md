@@ -64,8 +64,35 @@ next one. The SR latch now drives grounded NMOS devices, and the overload recove
 together. READY is now delayed through a small RC, so DOUT is stable at least 0.36 ns before READY (latch,
 ss_cold and ff_hot).
 
+**Wrong decision after an overload at ss_hot.** The first latch bench stepped the input 2 ns after the latch
+clock fell and clocked again 8 ns later. At ss_hot a decision of -0.1 mV right after one of +100 mV then came
+out high, because the preamplifier's resistor loads had not brought its outputs back from the overload. In the
+converter the latch clock waits for the settling delay after each DAC step, so the bench now steps the input
+0.5 ns after the latch clock falls and clocks 13.5 ns later, the RC timer's delay at typical. Every corner
+then decides correctly (latch bench, schematic, five corners). The RC timer is longer than that at the slow
+corners, where the preamplifier is slowest.
+
 **Preamplifier noise.** A 10 um2 input pair gave 0.36 mV rms (noise, ss_hot), above the specification's
 0.35 mV. The pair is now 40 um by 0.5 um a device, which gives 0.217 mV at tt and 0.256 mV at ff_hot.
+
+### Offset budget
+
+Each share below is the offset sigma of 30 fixed-seed samples of the offset bench at tt with only that share's
+devices mismatched (`make offset-shares`, schematic array of the converter before the bootstrapped sampler and
+the switch resizing, transmission-gate input switches). Every other device of the kit had its mismatch turned
+off inside its subcircuit. A sigma from 30 samples is known to about 13 % (one sigma).
+
+| Share | Devices | Offset sigma |
+|---|---|---|
+| Preamplifier input pair | XM1, XM2 of the preamplifier | 2.06 mV |
+| Preamplifier loads | XRP, XRN | 1.05 mV |
+| Latch, referred through the preamplifier | every device of the latch | 1.84 mV |
+| Whole converter (CI, all devices) | | 2.70 mV |
+
+The three shares add in quadrature to 2.95 mV, within the spread of 30 samples of the 2.70 mV of all devices,
+so the tail, the array and the switches add little. A trim of later work must remove about 2.1 mV of the pair
+and 1.8 mV of the latch. A larger pair would also lower the preamplifier's noise, while a larger latch pair or a
+higher preamplifier gain lowers the latch share without costing noise margin.
 
 ## Bias
 
