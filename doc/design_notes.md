@@ -90,9 +90,8 @@ off inside its subcircuit. A sigma from 30 samples is known to about 13 % (one s
 | Whole converter (CI, all devices) | | 2.70 mV |
 
 The three shares add in quadrature to 2.95 mV, within the spread of 30 samples of the 2.70 mV of all devices,
-so the tail, the array and the switches add little. A trim of later work must remove about 2.1 mV of the pair
-and 1.8 mV of the latch. A larger pair would also lower the preamplifier's noise, while a larger latch pair or a
-higher preamplifier gain lowers the latch share without costing noise margin.
+so the tail, the array and the switches add little. The pair and the latch are the shares that a trim of later
+work has to cover.
 
 ## Bias
 
