@@ -4,6 +4,7 @@
 .include ../ip/refs.sp
 .include ../ip/clkgen.sp
 .include ../ip/drivers.sp
+.include ../ip/sampler.sp
 .include ../ip/split_dac.sp
 .include ../ip/preamp.sp
 .include ../ip/latch.sp
