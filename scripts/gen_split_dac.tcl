@@ -65,6 +65,7 @@ foreach side {P N} {
         set note [expr {$bit eq "9" ? "gate at the input plus VDD from the sampler, so the on-resistance barely moves with the input; width scales with the capacitor" : ""}]
         lappend out [mos MI$side$bit $vin G$side $node VSS nfet_01v8 [expr {$count * $input_width}] 0.15 $note]
     }
+    lappend out "CWG$side G$side VSS 30f ; gate wire along the switch row, part of the load that sizes the boost capacitor"
     lappend out ""
 
     lappend out "* reference switches"
