@@ -2,13 +2,12 @@
 
 .subckt sampler VDD VSS INSW INSWB VINP VINN GP GN
 
-* Each side is the bootstrapped switch of Abo and Gray with a PMOS charge device. Every device sees at most
-* VDD: BOOST and the gate ride on the input while tracking, the n-well of the PMOS devices is on BOOST,
-* LINK follows BASE, and XMSH takes the part of the gate above VDD. At the hold edge BASE is pulled down
-* first and slowly, so that the gate can follow BOOST through XMLK, and the gate is pulled to ground
-* only once BASE is low. At the start of tracking BASE is held at ground until the gate has charged.
+* Each side is an Abo and Gray bootstrapped switch with a PMOS charge device, and no device sees more
+* than VDD. BOOST and the gate ride on the input while tracking, the PMOS wells sit on BOOST, LINK
+* follows BASE and XMSH takes the part of the gate above VDD. BASE must fall first and slowly at the hold
+* edge, so that the gate follows BOOST through XMLK, and the gate is grounded only once BASE is low.
 
-* late copies of the hold phase
+* delay the hold phase
 XMD1N HOLDEARLY INSW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD1P HOLDEARLY INSW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XRD HOLDEARLY HOLDSLOW VSS sky130_fd_pr__res_high_po w=0.35 l=15 ; 15 kohm with 300 fF, about 3 ns at tt, while BASE falls
@@ -20,39 +19,39 @@ XMD3P HOLDLATE TRACKLATE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 
 
 * P side
 
-* gate pull-down, released at once when tracking starts; INSWB at the bottom keeps SINKMP from floating below ground
-XMSNAP SINKMP INSWB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+* pull the gate down late, and release it at once when tracking starts
+XMSNAP SINKMP INSWB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; INSWB at the bottom, so SINKMP never floats below ground
 XMSNBP SINKP HOLDLATE SINKMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMSPAP SINKP INSWB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSPBP SINKP HOLDLATE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMSHP GP VDD SINKP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; gate at VDD, so its Vds stays within VDD while the gate is lifted
 
-* boost capacitor and its charge devices
-XCBP BOOSTP BASEP sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 400 fF against about 77 fF of gate, wire and wells, so the gate rides about 0.84 VDD above the input
+* charge the boost capacitor while holding
+XCBP BOOSTP BASEP sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 400 fF against about 100 fF of gate, wire and wells, so the gate rides about 0.8 VDD above the input
 XMCHP BOOSTP GP VDD BOOSTP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; well on BOOSTP, which stays above VDD while tracking
 XMGWP BASEP HOLDEARLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, so the gate can follow BOOSTP down through XMLKP
 XMGSP BASEP HOLDLATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58 ; holds BASEP while the gate charges at the start of tracking
 
 * put the capacitor between the input and the gate
 XMFOP VINP GP BASEP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, so that XMGWP wins at the hold edge
-XMLKP GP LINKP BOOSTP BOOSTP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMLKP GP LINKP BOOSTP BOOSTP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; small, because its current at the start of tracking dips BASEP through XMGSP
 XMLNP LINKP INSW BASEP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMLFP LINKP GP BOOSTP BOOSTP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* estimated loads: n-well and top-plate wire on BOOST, bottom plate to substrate on BASE
+* estimate the well and plate loads
 CWBOOSTP BOOSTP VSS 10f
 CWBASEP BASEP VSS 8f
 
 * N side
 
-* gate pull-down
+* pull the gate down late
 XMSNAN SINKMN INSWB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 XMSNBN SINKN HOLDLATE SINKMN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMSPAN SINKN INSWB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSPBN SINKN HOLDLATE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMSHN GN VDD SINKN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
-* boost capacitor and its charge devices
+* charge the boost capacitor while holding
 XCBN BOOSTN BASEN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XMCHN BOOSTN GN VDD BOOSTN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMGWN BASEN HOLDEARLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -64,7 +63,7 @@ XMLKN GN LINKN BOOSTN BOOSTN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.29
 XMLNN LINKN INSW BASEN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMLFN LINKN GN BOOSTN BOOSTN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* estimated loads
+* estimate the well and plate loads
 CWBOOSTN BOOSTN VSS 10f
 CWBASEN BASEN VSS 8f
 .ends sampler

@@ -20,7 +20,8 @@ set widths {
     4 {1 2} 3 {0.5 1} 2 {0.42 0.5} 1 {0.42 0.5} 0 {0.42 0.5}
 }
 
-# Input switch width a unit of sampled capacitance, in um
+# Input switch width a unit of sampled capacitance, in um; 16 um for the MSB gives 40 to 60 ps on its
+# 550 fF across corners
 set input_width 1
 
 set out {}
@@ -62,7 +63,7 @@ foreach side {P N} {
     lappend out "* bootstrapped input switches"
     foreach {bit count} [concat [lrange $units 0 9] {S 1}] {
         set node [expr {$bit eq "S" ? "BS$side" : "B$side$bit"}]
-        set note [expr {$bit eq "9" ? "gate at the input plus VDD from the sampler, so the on-resistance barely moves with the input; width scales with the capacitor" : ""}]
+        set note [expr {$bit eq "9" ? "gate about 0.8 VDD above the input from the sampler, so only body effect moves its on-resistance; width scales with the capacitor" : ""}]
         lappend out [mos MI$side$bit $vin G$side $node VSS nfet_01v8 [expr {$count * $input_width}] 0.15 $note]
     }
     lappend out "CWG$side G$side VSS 30f ; gate wire along the switch row, part of the load that sizes the boost capacitor"

@@ -186,7 +186,8 @@ if {abs($gain) < 0.01} {
 }
 puts [format "sampler_fit: %d DC levels, array gain %.6f, offset %.4f mV" [llength $levels] $gain [expr {$offset * 1e3}]]
 
-# Refer every sample to the input; a residue beyond 20 LSB means the bench held a wrong code
+# Refer every sample to the input. The bench holds the code within 16 LSB of the sample, and the
+# sampling delay adds a few LSB, so a residue beyond 32 LSB means that it held a wrong code.
 set rows {}
 set targets {}
 set times {}
@@ -194,8 +195,8 @@ foreach sample $samples {
     lassign $sample time dac held
     set value [expr {$dac + ($held - $offset) / $gain}]
     set residue [expr {($value - $dac) / $lsb}]
-    if {abs($residue) > 20} {
-        fail [format "the sample at %.4g s lies %.1f LSB from its code, more than 20 LSB" $time $residue]
+    if {abs($residue) > 32} {
+        fail [format "the sample at %.4g s lies %.1f LSB from its code, more than 32 LSB" $time $residue]
     }
     lappend rows [list [expr {sin($omega * $time)}] [expr {cos($omega * $time)}] 1.0]
     lappend targets $value

@@ -104,7 +104,7 @@ foreach {file message} {
     sampler_one_level.txt    "at least 2"
     sampler_few.txt          "at least 6"
     sampler_flat.txt         "too small"
-    sampler_off_code.txt     "more than 20 LSB"
+    sampler_off_code.txt     "more than 32 LSB"
     empty.txt                "no end line"
 } {
     expect_failure $file [list [file join $cases $file]] $message
