@@ -54,7 +54,9 @@ RINN INNS VINN 100
 * stays within 16 LSB. At the MSB trial code alone the residue reaches 480 LSB, and the preamplifier's
 * input capacitance, which changes with the residue, would be read as sampler error. The bits change
 * while tracking, when the drivers are off. Codes: 512 512 768 160 928 64 992 32 960 128 800 320 608 544 384.
-VT9 T9 0 pwl(0 0 0.7u 0 0.701u {vdd} 3.7u {vdd} 3.701u 0 4.7u 0 4.701u {vdd} 5.7u {vdd} 5.701u 0 6.7u 0
+* The operating point already holds 512, because the bottom plates float at the first clock rise and follow
+* the top plates as they are reset to VCM.
+VT9 T9 0 pwl(0 {vdd} 3.7u {vdd} 3.701u 0 4.7u 0 4.701u {vdd} 5.7u {vdd} 5.701u 0 6.7u 0
 + 6.701u {vdd} 7.7u {vdd} 7.701u 0 8.7u 0 8.701u {vdd} 9.7u {vdd} 9.701u 0 10.7u 0 10.701u {vdd} 11.7u {vdd}
 + 11.701u 0 12.7u 0 12.701u {vdd} 14.7u {vdd} 14.701u 0)
 VT8 T8 0 pwl(0 0 2.7u 0 2.701u {vdd} 3.7u {vdd} 3.701u 0 4.7u 0 4.701u {vdd} 5.7u {vdd} 5.701u 0 6.7u 0
