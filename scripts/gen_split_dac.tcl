@@ -93,15 +93,6 @@ foreach side {P N} {
         lappend out [mos PL$side $lsb TOPSWB VREF VDD pfet_01v8 0.84 0.15 "well at VDD, because the node rises about 50 mV above VREF after the hold edge"]
     }
     lappend out ""
-
-    lappend out "* estimated wire loads"
-    lappend out "CW$top $top VSS 25f ; top-plate routing over the array and to the preamplifier"
-    lappend out "CW$lsb $lsb VSS 8f ; LSB node routing, the Cp_L that sizes the bridge"
-    lappend out "CW$vin $vin VSS 30f ; input bus along the switch row"
-    foreach {bit count} $units {
-        lappend out "CWB$side$bit-$count B$side$bit VSS ${count}f"
-    }
-    lappend out ""
 }
 lappend out ".ends split_dac"
 
