@@ -56,7 +56,7 @@ foreach side {P N} {
     } else {
         lappend out "XCTN $lsb BTN sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; termination, ground while tracking and VREF from the hold edge for the half-LSB shift"
     }
-    lappend out "XCB$side $lsb $top sky130_fd_pr__cap_mim_m3_1 w=4.08 l=4.085 ; bridge (32 Cu + 8 fF)/31 = 35.83 fF, bottom plate on the main node"
+    lappend out "XCB$side $lsb $top sky130_fd_pr__cap_mim_m3_1 w=4.145 l=4.145 ; bridge, bottom plate on the main node"
     lappend out ""
 
     lappend out "* bootstrapped input switches"

@@ -1,0 +1,105 @@
+# Bit weights, DNL and INL from the array's steps
+
+proc fail {message} {
+    puts stderr "weights: $message"
+    exit 1
+}
+
+# Pick the steps file
+if {[llength $argv] == 1} {
+    set path [lindex $argv 0]
+} elseif {[llength $argv] == 0} {
+    if {![info exists env(SIGNOFF_DIR)]} {
+        fail "no steps file given and SIGNOFF_DIR is not set"
+    }
+    set path [file join $env(SIGNOFF_DIR) steps.txt]
+} else {
+    fail "usage: tclsh weights.tcl ?STEPS_FILE?"
+}
+if {![file readable $path]} {
+    fail "cannot read $path"
+}
+puts "weights: reading $path"
+
+# Bounded digits keep every accepted number finite
+set number {^[-+]?([0-9]{1,15}(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]{1,2})?$}
+
+# Read one 'bit step_mv' pair a line, each bit once
+set steps [dict create]
+set channel [open $path r]
+set line_number 0
+while {[gets $channel line] >= 0} {
+    incr line_number
+    set text [string trim $line]
+    if {$text eq "" || [string index $text 0] eq "#"} {
+        continue
+    }
+    set fields [regexp -all -inline {\S+} $text]
+    if {[llength $fields] != 2} {
+        close $channel
+        fail "$path:$line_number: expected 'bit step_mv', got '$text'"
+    }
+    lassign $fields bit step
+    if {![regexp {^[0-9]$} $bit] || ![regexp $number $step]} {
+        close $channel
+        fail "$path:$line_number: expected a bit from 0 to 9 and a step in mV, got '$text'"
+    }
+    if {[dict exists $steps $bit]} {
+        close $channel
+        fail "$path:$line_number: bit $bit appears twice"
+    }
+    if {$step <= 0} {
+        close $channel
+        fail "$path:$line_number: the step of bit $bit is not positive ($step mV)"
+    }
+    dict set steps $bit [expr {double($step)}]
+}
+close $channel
+for {set bit 0} {$bit < 10} {incr bit} {
+    if {![dict exists $steps $bit]} {
+        fail "$path holds no step for bit $bit"
+    }
+}
+
+# Take the LSB from the endpoints, full scale over 1023 codes
+set total 0.0
+dict for {bit step} $steps {
+    set total [expr {$total + $step}]
+}
+set lsb [expr {$total / 1023.0}]
+puts [format "lsb_mv = %.6f" $lsb]
+for {set bit 9} {$bit >= 0} {incr bit -1} {
+    set step [dict get $steps $bit]
+    puts [format "weight_%d = %.6f" $bit [expr {$step / ($lsb * (1 << $bit))}]]
+    puts [format "  bit %d: %.4f LSB" $bit [expr {$step / $lsb}]]
+}
+
+# Walk every code and keep the worst step and the worst level
+set previous 0.0
+set dnl 0.0
+set dnl_code 0
+set inl 0.0
+set inl_code 0
+for {set code 1} {$code < 1024} {incr code} {
+    set level 0.0
+    for {set bit 0} {$bit < 10} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set level [expr {$level + [dict get $steps $bit]}]
+        }
+    }
+    set step_error [expr {($level - $previous) / $lsb - 1.0}]
+    if {abs($step_error) > abs($dnl)} {
+        set dnl $step_error
+        set dnl_code $code
+    }
+    set level_error [expr {$level / $lsb - $code}]
+    if {abs($level_error) > abs($inl)} {
+        set inl $level_error
+        set inl_code $code
+    }
+    set previous $level
+}
+puts [format "weights: worst DNL %+.4f LSB entering code %d, worst INL %+.4f LSB at code %d" \
+    $dnl $dnl_code $inl $inl_code]
+puts [format "dnl_lsb = %.4f" [expr {abs($dnl)}]]
+puts [format "inl_lsb = %.4f" [expr {abs($inl)}]]
