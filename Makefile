@@ -21,6 +21,21 @@ build/rtl/kei_split_cosim.so: $(RTL)
 test: rtl
 	tclsh tests/run.tcl
 
+.PHONY: layout
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/split_dac.gds
+
+# Draw the split array from its netlist
+# Magic keeps running after a script error, so the GDS is removed first and its absence fails the build.
+build/layout/split_dac.gds: layout/split_dac.tcl ip/split_dac.sp
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/split_dac.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -f $@ || { tail -n 20 build/layout/magic.log; echo "magic did not write $@"; exit 1; }
+
 .PHONY: transfer check
 
 # Convert the 16 levels at typical
@@ -30,7 +45,7 @@ transfer: rtl
 # Run the tests, then every configuration in sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 	    echo "check: signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -2,10 +2,12 @@
 
 .include ../ip/split_dac.sp
 
-* bit k moves at ton_k and returns at toff_k; each half-step settles for 28 ns
+* bit k moves at ton_k and returns at toff_k; each half-step settles for 78 ns
+* The smallest PMOS switches (0.5 um) need over 30 ns at ss_cold, and a weight must be read settled.
+* The control section repeats these times.
 .param tstart=40n
-.param tbit=60n
-.param thalf=30n
+.param tbit=160n
+.param thalf=80n
 .param tedge=0.2n
 .param tbreak=1n
 
@@ -86,30 +88,40 @@ CGN TOPN 0 60f
 .control
 set num_threads=1
 save v(topp) v(topn)
-tran 0.05n 650n
+tran 0.05n 1650n
 let vd = v(topp) - v(topn)
 
 * read each bit's differential step, against the mean of the levels before and after it
+* The level 18 ns before each reading shows how far the step had still to settle.
 echo "# bit step_mv" > steps.txt
+let settle_uv = 0
 foreach bit 9 8 7 6 5 4 3 2 1 0
-  let ton = 40n + (9 - $bit) * 60n
+  let ton = 40n + (9 - $bit) * 160n
   let t_before = ton - 2n
-  let t_on = ton + 28n
-  let t_after = ton + 58n
+  let t_early = ton + 60n
+  let t_on = ton + 78n
+  let t_after = ton + 158n
   let before = 1e30
+  let early = 1e30
   let high = 1e30
   let after = 1e30
   meas tran before find vd at=$&t_before
+  meas tran early find vd at=$&t_early
   meas tran high find vd at=$&t_on
   meas tran after find vd at=$&t_after
-  if before > 1e29 | high > 1e29 | after > 1e29
+  if before > 1e29 | early > 1e29 | high > 1e29 | after > 1e29
     echo "weights: a level of bit $bit was not measured"
     quit 1
   end
   let step_mv = (high - (before + after) / 2) * 1000
+  let late_uv = abs(high - early) * 1e6
+  if late_uv > settle_uv
+    let settle_uv = late_uv
+  end
   echo "step_$bit = $&step_mv"
   echo "$bit $&step_mv" >> steps.txt
 end
+echo "settle_uv = $&settle_uv"
 
 * record the run time for the CI log
 rusage totalcputime
