@@ -138,6 +138,31 @@ proc region {counts} {
     return $slots
 }
 
+# Assign an LSB region with its termination in slot 0, next to the bridge, and the rest about slot 16
+# The bridge's bottom plate is the main node, and a switched LSB plate beside it would couple to the main
+# node directly, at 32 times the weight that it has through the bridge. The termination does not switch
+# during a conversion.
+proc lsb_region {counts termination} {
+    set evens {}
+    foreach {net count} $counts {
+        if {$count == 1} {
+            if {$net ne $termination} { set single $net }
+        } else {
+            lappend evens $net
+        }
+    }
+    set slots [lrepeat 32 ""]
+    lset slots 0 $termination
+    lset slots 16 $single
+    for {set k 1} {$k < 16} {incr k} {
+        set zeros 0
+        while {($k >> $zeros) % 2 == 0} { incr zeros }
+        lset slots [expr {16 - $k}] [lindex $evens $zeros]
+        lset slots [expr {16 + $k}] [lindex $evens $zeros]
+    }
+    return $slots
+}
+
 # Count the units on each bottom net of one top net
 proc counts {top} {
     global caps
@@ -155,9 +180,9 @@ proc counts {top} {
 
 # Lay out the array slots: P main, bridge, P LSB on one row; the N row is the P row turned by 180 degrees
 set p_main [region [counts TOPP]]
-set p_lsb [region [counts LP]]
+set p_lsb [lsb_region [counts LP] VSS]
 set n_main [region [counts TOPN]]
-set n_lsb [region [counts LN]]
+set n_lsb [lsb_region [counts LN] BTN]
 set p_row [concat $p_main BRIDGE $p_lsb]
 set n_row [lreverse [concat $n_main BRIDGE $n_lsb]]
 

@@ -56,7 +56,7 @@ foreach side {P N} {
     } else {
         lappend out "XCTN $lsb BTN sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; termination, ground while tracking and VREF from the hold edge for the half-LSB shift"
     }
-    lappend out "XCB$side $lsb $top sky130_fd_pr__cap_mim_m3_1 w=4.145 l=4.145 ; bridge, bottom plate on the main node"
+    lappend out "XCB$side $lsb $top sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15 ; bridge (32 Cu + Cp_L)/31 less its own 2.1 fF to the main node, with Cp_L 36.8 fF besides the termination unit from signoff extract of the drawn array (4.08 um bridge), checked by the weights bench; bottom plate on the main node"
     lappend out ""
 
     lappend out "* bootstrapped input switches"
