@@ -110,7 +110,7 @@ snap internal
 load split_dac
 units microns
 
-# Unit and bridge sizes from the netlist
+# Take the unit size and the pitches from the netlist
 set unit_w [dict get [dict get $caps CMP9_0] w]
 set unit_l [dict get [dict get $caps CMP9_0] l]
 set pitch_x [expr {$unit_w + 3.1}]
@@ -178,7 +178,7 @@ proc counts {top} {
     return $sorted
 }
 
-# Lay out the array slots: P main, bridge, P LSB on one row; the N row is the P row turned by 180 degrees
+# Lay out the slots of the P row (main, bridge, LSB) and turn them by 180 degrees for the N row
 set p_main [region [counts TOPP]]
 set p_lsb [lsb_region [counts LP] VSS]
 set n_main [region [counts TOPN]]
@@ -186,7 +186,7 @@ set n_lsb [lsb_region [counts LN] BTN]
 set p_row [concat $p_main BRIDGE $p_lsb]
 set n_row [lreverse [concat $n_main BRIDGE $n_lsb]]
 
-# Column centres, ring columns 0 and 66, bridge in column 33
+# Find column centres, with the ring in columns 0 and 66 and the bridge in column 33
 proc column_x {column} {
     global pitch_x bridge_gap
     set x [expr {$column * $pitch_x}]
@@ -195,7 +195,7 @@ proc column_x {column} {
     return $x
 }
 
-# Rows: 0 N ring, 1 N array, 2 P array, 3 P ring
+# Find row centres: 0 N ring, 1 N array, 2 P array, 3 P ring
 proc row_y {row} {
     global pitch_y
     return [expr {$row * $pitch_y}]
@@ -347,7 +347,7 @@ dict for {name device} $mos {
     lappend group($side,[expr {[in_main $net] ? "main" : "lsb"}]) $name
 }
 
-# Channel and switch row heights, measured outward from the ring
+# Stack the channel and the switch row outward from the ring
 set bus_pitch 1.2
 foreach side {P N} {
     foreach part {main lsb} {
@@ -367,7 +367,7 @@ set u_pad [expr {1.2 + $most * $bus_pitch + 1.0}]
 set u_stack [expr {$u_pad + 1.6}]
 set u_row [expr {$u_stack + 0.45}]
 
-# The tallest device sets the rails
+# Put the rails above the tallest device
 proc device_size {device} {
     set w [dict get $device w]
     set l [dict get $device l]
@@ -389,7 +389,7 @@ set rail_pitch 1.4
 set u_rail0 [expr {$u_gate + 1.2}]
 set u_port [expr {$u_rail0 + 8 * $rail_pitch + 0.8}]
 
-# Local frame of a side: x as drawn, u outward from the ring edge
+# Map a side's local frame (u outward from the ring edge) to the drawing
 set base(P) [expr {[row_y 3] + 3.6}]
 set base(N) [expr {[row_y 0] - 3.6}]
 set sense(P) 1
@@ -442,7 +442,7 @@ proc switch_device {side name cx} {
     set ring_top [expr {$cu + $ring_y + 0.06}]
     set ring_low [expr {$cu - $ring_y - 0.06}]
 
-    # Array-side terminal: right strip down to a stack onto metal 4
+    # Take the array-side terminal from the right strip down to a stack onto metal 4
     set stack_x [expr {$cx + $strip_in + 0.25}]
     lrect $side m1 [expr {$cx + $strip_in}] $diff_low [expr {$cx + $strip_out}] $u_stack
     lrect $side m1 [expr {$cx + $strip_in}] [expr {$u_stack - 0.2}] [expr {$stack_x + 0.2}] [expr {$u_stack + 0.2}]
@@ -457,7 +457,7 @@ proc switch_device {side name cx} {
         dict lappend bus_x $side,$net $stack_x
     }
 
-    # Rail terminal: left strip down, then out to a vertical on metal 2
+    # Take the rail terminal from the left strip down and out to a vertical on metal 2
     set left_x [expr {$cx - $width / 2.0 - 0.35}]
     lrect $side m1 [expr {$cx - $strip_out}] $diff_low [expr {$cx - $strip_in}] [expr {$u_stack - 0.15}]
     lrect $side m1 [expr {$left_x - 0.16}] [expr {$u_stack - 0.15}] [expr {$cx - $strip_in}] [expr {$u_stack + 0.15}]
@@ -471,7 +471,7 @@ proc switch_device {side name cx} {
     via2 $left_x [gy $side $u_rail]
     dict lappend rail_x $side,$rail $left_x
 
-    # Gate: pad outward, then a vertical to its rail or to the port edge
+    # Run the gate outward to its rail or to the port edge
     lrect $side m1 [expr {$cx - 0.145}] [expr {$diff_high + 0.25}] [expr {$cx + 0.145}] $u_gate
     via1 $cx [gy $side $u_gate]
     set index [lsearch $rails $gate]
@@ -485,7 +485,7 @@ proc switch_device {side name cx} {
         label_on m2 $gate [expr {$cx - 0.15}] [gy $side [expr {$u_port - 0.3}]] [expr {$cx + 0.15}] [gy $side $u_port] 1
     }
 
-    # Body of its own: ring's right side outward to its rail
+    # Run a body of its own from the ring's right side to its rail
     if {!$same} {
         set body_x [expr {$cx + $ring_x + 0.085}]
         lrect $side m1 [expr {$cx + $ring_in}] $ring_low [expr {$cx + $ring_out}] $u_gate
@@ -550,7 +550,7 @@ foreach side {P N} {
             incr index
         }
     }
-    # Stubs to VSS end on the ring's metal 3
+    # End the VSS stubs on the ring's metal 3
     if {[dict exists $stubs $side,VSS]} {
         foreach stub [dict get $stubs $side,VSS] {
             lassign $stub x y
