@@ -15,8 +15,9 @@
 VSUP VDD 0 {vdd}
 VREFS REFS 0 {vref}
 RREFS REFS VREF 20
+* VCM as the references give it: 56 kohm from the 300 kohm divider, 20 pF of decoupling
 VCMS CMS 0 {0.75 * vref}
-RCMS CMS VCM 1k
+RCMS CMS VCM 56k
 CCM VCM 0 20p
 
 * inputs parked at the common mode, input switches off
