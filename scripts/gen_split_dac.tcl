@@ -57,7 +57,7 @@ foreach side {P N} {
     } else {
         lappend out "XCTN $lsb BTN sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; termination, ground while tracking and VREF from the hold edge for the half-LSB shift"
     }
-    lappend out "XCB$side $lsb $top sky130_fd_pr__cap_mim_m3_1 w=4.08 l=4.085 ; bridge (32 Cu + 8 fF)/31 = 35.83 fF, bottom plate on the main node"
+    lappend out "XCB$side $lsb $top sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15 ; bridge (32 Cu + Cp_L)/31 less its own 2.1 fF to the main node, with Cp_L 36.8 fF besides the termination unit from signoff extract of the drawn array (4.08 um bridge), checked by the weights bench; bottom plate on the main node"
     lappend out ""
 
     lappend out "* bootstrapped input switches"
@@ -93,15 +93,6 @@ foreach side {P N} {
         lappend out [mos ML$side $lsb TOPSW VSS VSS nfet_01v8 0.42 0.15 "reset to the rail that its bottom plates rest at"]
     } else {
         lappend out [mos PL$side $lsb TOPSWB VREF VDD pfet_01v8 0.84 0.15 "well at VDD, because the node rises about 50 mV above VREF after the hold edge"]
-    }
-    lappend out ""
-
-    lappend out "* estimated wire loads"
-    lappend out "CW$top $top VSS 25f ; top-plate routing over the array and to the preamplifier"
-    lappend out "CW$lsb $lsb VSS 8f ; LSB node routing, the Cp_L that sizes the bridge"
-    lappend out "CW$vin $vin VSS 30f ; input bus along the switch row"
-    foreach {bit count} $units {
-        lappend out "CWB$side$bit-$count B$side$bit VSS ${count}f"
     }
     lappend out ""
 }
