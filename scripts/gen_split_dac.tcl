@@ -66,7 +66,6 @@ foreach side {P N} {
         set note [expr {$bit eq "9" ? "gate about 0.8 VDD above the input from the sampler, so only body effect moves its on-resistance; width scales with the capacitor" : ""}]
         lappend out [mos MI$side$bit $vin G$side $node VSS nfet_01v8 [expr {$count * $input_width}] 0.15 $note]
     }
-    lappend out "CWG$side G$side VSS 30f ; gate wire along the switch row, part of the load that sizes the boost capacitor"
     lappend out ""
 
     lappend out "* reference switches"
