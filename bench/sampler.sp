@@ -74,6 +74,9 @@ VT2 T2 0 0
 VT1 T1 0 0
 VT0 T0 0 0
 
+* start the floating top plates at VCM, where a finished conversion leaves them
+.ic v(topp)={0.75 * vref} v(topn)={0.75 * vref}
+
 * the latch stays reset, so no timer runs
 VDONE DONE 0 {vdd}
 
