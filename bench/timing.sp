@@ -1,55 +1,213 @@
-* kei-split decision timing
+* kei-split decision timing and DAC settling
 
 .include converter.inc
 
-* zero, both ends of the range and one LSB, one level a conversion
+* zero, both ends of the range, one LSB above and one LSB below zero, one level a conversion,
+* then the same five levels again for the settled pass
 VINPS INPS 0 pwl(
 + 0n 0.600000 13005n 0.600000 13025n 1.150000 14005n 1.150000
-+ 14025n 0.050000 15005n 0.050000 15025n 0.601172)
++ 14025n 0.050000 15005n 0.050000 15025n 0.601172 16005n 0.601172
++ 16025n 0.598828 17005n 0.598828 17025n 0.600000 18005n 0.600000
++ 18025n 1.150000 19005n 1.150000 19025n 0.050000 20005n 0.050000
++ 20025n 0.601172 21005n 0.601172 21025n 0.598828)
 VINNS INNS 0 pwl(
 + 0n 0.600000 13005n 0.600000 13025n 0.050000 14005n 0.050000
-+ 14025n 1.150000 15005n 1.150000 15025n 0.598828)
++ 14025n 1.150000 15005n 1.150000 15025n 0.598828 16005n 0.598828
++ 16025n 0.601172 17005n 0.601172 17025n 0.600000 18005n 0.600000
++ 18025n 0.050000 19005n 0.050000 19025n 1.150000 20005n 1.150000
++ 20025n 0.598828 21005n 0.598828 21025n 0.601172)
 
 .options klu
 
 .control
 set num_threads=1
-save v(halfvdd) v(clk) v(xdut.ready)
-tran 1n 16.2u
+save v(halfvdd) v(clk) v(xdut.ready) v(xdut.clkl) v(xdut.topp) v(xdut.topn)
++ v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
++ v(xdut.xdac.bp9) v(xdut.xdac.bp8) v(xdut.xdac.bp7) v(xdut.xdac.bp6) v(xdut.xdac.bp5)
++ v(xdut.xdac.bp4) v(xdut.xdac.bp3) v(xdut.xdac.bp2) v(xdut.xdac.bp1) v(xdut.xdac.bp0)
++ v(xdut.xdac.bn9) v(xdut.xdac.bn8) v(xdut.xdac.bn7) v(xdut.xdac.bn6) v(xdut.xdac.bn5)
++ v(xdut.xdac.bn4) v(xdut.xdac.bn3) v(xdut.xdac.bn2) v(xdut.xdac.bn1) v(xdut.xdac.bn0)
++ v(xdut.xdac.bsp) v(xdut.xdac.bsn) v(xdut.xdac.btn)
 
-* time each conversion from its hold edge at the clock pin to its tenth READY
-let half = v(halfvdd)[0]
-let worst = 0
-let shortest = 1
+* Convert the five levels once at the converter's own timing and once more with every latch clock held off
+* longer, in one transient. The held-off pass gives the settled top-plate difference for the same trial
+* code, and the previous decision's kickback has died away by its latch clock. A second transient cannot
+* be used, because the co-simulated loop keeps its state from the first one and never resets.
+let conversions = 5
+let decisions = conversions * 10
+let hold = vector(2 * conversions)
+let top = vector(2 * decisions)
+let wait = vector(2 * decisions)
+let codes = vector(2 * conversions)
 let missing = 0
-let j = 0
-while j lt 4
-  let start = 12.4u + j * 1u
-  let hold = -1
-  meas tran hold when v(clk)=$&half fall=1 td=$&start
-  let previous = hold
-  let n = 1
-  while n le 10
-    let ready = -1
-    meas tran ready when v(xdut.ready)=$&half rise=$&n td=$&hold
-    let missing = missing + (ready lt 0) + (hold lt 0)
-    if n gt 1
-      let shortest = min(shortest, ready - previous)
-    end
-    let previous = ready
-    let n = n + 1
+let worst = vector(2)
+let shortest = vector(2)
+let stretch = 1
+
+* pause in the tracking phase after the fifth conversion
+stop when time > 17.15u
+tran 1n 22.2u
+
+let pass = 0
+while pass lt 2
+  if pass eq 1
+    * Scale the capacitors of the RC timer and of both replicas while every timer is disarmed. The factor
+    * keeps the tenth decision inside 450 ns, well inside the 500 ns low phase of the clock.
+    let stretch = min(2.5, 450n / worst[0])
+    let timer_f = @c.xdut.xclkgen.xcc.c1[capacitance] * stretch
+    let unit_f = @c.xdut.xclkgen.xcn0.c1[capacitance] * stretch
+    alter @c.xdut.xclkgen.xcc.c1[capacitance] = $&timer_f
+    alter @c.xdut.xclkgen.xcn0.c1[capacitance] = $&unit_f
+    alter @c.xdut.xclkgen.xcn1.c1[capacitance] = $&unit_f
+    alter @c.xdut.xclkgen.xcn2.c1[capacitance] = $&unit_f
+    alter @c.xdut.xclkgen.xcn3.c1[capacitance] = $&unit_f
+    alter @c.xdut.xclkgen.xcq0.c1[capacitance] = $&unit_f
+    alter @c.xdut.xclkgen.xcq1.c1[capacitance] = $&unit_f
+    alter @c.xdut.xclkgen.xcq2.c1[capacitance] = $&unit_f
+    echo "settled pass: timer and replica capacitors scaled by $&stretch"
+
+    * clear the pause condition, which would hold again at once, and go on
+    delete all
+    resume
   end
-  let worst = max(worst, ready - hold)
+  let half = v(halfvdd)[0]
+  let low = 0.2 * half
+  let tpd = v(xdut.topp) - v(xdut.topn)
+
+  * time each conversion from its hold edge at the clock pin to its tenth READY
+  let worst[pass] = 0
+  let shortest[pass] = 1
+  let k = 0
+  while k lt conversions
+    let j = pass * conversions + k
+    let start = 12.4u + j * 1u
+    let edge = -1
+    meas tran edge when v(clk)=$&half fall=1 td=$&start
+    let missing = missing + (edge lt 0)
+    let hold[j] = edge
+    let previous = edge
+    let n = 1
+    while n le 10
+      let ready = -1
+      meas tran ready when v(xdut.ready)=$&half rise=$&n td=$&edge
+      let missing = missing + (ready lt 0)
+
+      * read the top-plate difference where the latch clock starts to rise
+      let clock = -1
+      meas tran clock when v(xdut.clkl)=$&low rise=$&n td=$&edge
+      let missing = missing + (clock lt 0) + (clock gt ready)
+      let index = j * 10 + n - 1
+      let sample = 0
+      meas tran sample find tpd at=$&clock
+      let top[index] = sample
+      let wait[index] = clock - previous
+      if n gt 1
+        let shortest[pass] = min(shortest[pass], ready - previous)
+      end
+      let previous = ready
+      let n = n + 1
+    end
+    let worst[pass] = max(worst[pass], ready - edge)
+
+    * read the code 50 ns after the clock rise that ends the conversion
+    let tread = edge + 0.55u
+    let code = 0
+    let bit = 0
+    while bit lt 10
+      meas tran level find v(code$&bit) at=$&tread
+      let code = code + (level gt half) * 2^bit
+      let bit = bit + 1
+    end
+    meas tran flag find v(valid) at=$&tread
+    let missing = missing + (flag lt half)
+    let codes[j] = code
+    let k = k + 1
+  end
+
+  if pass eq 0
+    let missing_first = missing
+
+    * bottom-plate range from each hold edge to the next clock rise, while the plates are driven
+    let plate_min = 10
+    let plate_max = -10
+    let j = 0
+    while j lt conversions
+      let from = hold[j]
+      let to = hold[j] + 0.49u
+      foreach plate bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bsp bsn btn
+        let plate_low = 10
+        let plate_high = -10
+        meas tran plate_low min v(xdut.xdac.$plate) from=$&from to=$&to
+        meas tran plate_high max v(xdut.xdac.$plate) from=$&from to=$&to
+        let missing_first = missing_first + (plate_low gt 9) + (plate_high lt -9)
+        let plate_min = min(plate_min, plate_low)
+        let plate_max = max(plate_max, plate_high)
+      end
+      let j = j + 1
+    end
+  end
+  let pass = pass + 1
+end
+let t_decide = worst[0] * 1e9
+let period = shortest[0] * 1e9
+let t_settled = worst[1] * 1e9
+
+* take the top-plate step of one LSB from the settled first and second decisions, 256 LSB apart
+let step = 0
+let j = conversions
+while j lt 2 * conversions
+  let step = step + abs(top[j * 10 + 1] - top[j * 10]) / 256 / conversions
   let j = j + 1
 end
-let t_decide = worst * 1e9
-let period = shortest * 1e9
-echo "missing_decisions = $&missing"
-if missing eq 0
+let step_mv = step * 1e3
+
+* Compare a decision only where both passes reached the same trial code, which takes in a decision that
+* the settled pass makes otherwise. Every settled decision must wait at least 5 ns longer.
+let compared = 0
+let held_off = 1
+let residual = 0
+let worst_index = -1
+let index = 0
+while index lt decisions
+  let k = floor(index / 10)
+  let above = 2^(10 - index + k * 10)
+  let same_trial = floor(codes[k] / above) eq floor(codes[k + conversions] / above)
+  let compared = compared + same_trial
+  let held_off = held_off * ((wait[index + decisions] - wait[index]) gt 5n)
+  let error = same_trial * abs(top[index] - top[index + decisions]) / step
+  if error gt residual
+    let residual = error
+    let worst_index = index
+  end
+  let index = index + 1
+end
+let k = 0
+while k lt conversions
+  let code_a = codes[k]
+  let code_b = codes[k + conversions]
+  echo "conversion $&k: code $&code_a, settled pass $&code_b"
+  let k = k + 1
+end
+
+* print the figures that were measured
+echo "missing_decisions = $&missing_first"
+if missing_first eq 0
   echo "t_decide_ns = $&t_decide"
   echo "ready_period_min_ns = $&period"
+  echo "bottom_plate_min_v = $&plate_min"
+  echo "bottom_plate_max_v = $&plate_max"
 else
-  echo "a conversion made fewer than ten decisions, so no time is printed"
+  echo "a conversion made fewer than ten decisions, so no time or plate range is printed"
+end
+echo "settled pass: t_decide $&t_settled ns, top-plate step of one LSB $&step_mv mV"
+let worst_conversion = floor(worst_index / 10)
+let worst_decision = worst_index - worst_conversion * 10 + 1
+echo "settled pass: $&compared decisions compared, held off $&held_off"
+echo "settled pass: largest residual at conversion $&worst_conversion, decision $&worst_decision"
+if (missing eq 0) * held_off * (step gt 1m) * (compared ge conversions) eq 1
+  echo "dac_residual_lsb = $&residual"
+else
+  echo "the settled pass missed a decision or was not held off, so no residual is printed"
 end
 
 * record the run time for the CI log

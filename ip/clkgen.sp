@@ -102,7 +102,7 @@ XMP2P RDR RDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 
 * ground switch replica: discharges 4 units from VREF, 9 time constants of the MSB ground switch to the low threshold
 XMN1P RN ARM VREF VREF sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; precharge while disarmed
-XMN2N RN RDR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; W/L 1/19 of the MSB switch
+XMN2N RN RDR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; W/L 1/19 of the 1 um P-side ground switch of bit 9
 XCN0 RN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCN1 RN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCN2 RN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -112,7 +112,7 @@ XMN3P RND RN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.4
 
 * VREF switch replica: charges 3 units from ground through a scaled PMOS with its well at VREF
 XMQ1N RP ARMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; discharge while disarmed
-XMQ2P RP RDB VREF VREF sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 1/16 of the MSB VREF switch
+XMQ2P RP RDB VREF VREF sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/16 of the 16 um VREF switch of bit 9
 XCQ0 RP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCQ1 RP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCQ2 RP VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4

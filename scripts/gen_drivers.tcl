@@ -47,9 +47,9 @@ lappend out ""
 
 # Bit slices: the MSB bits are tristated while tracking, the LSB bits always drive their trial state
 for {set bit 9} {$bit >= 0} {incr bit -1} {
-    set scale [expr {$bit == 9 ? 2 : 1}]
+    set scale [expr {$bit == 9 || $bit == 4 ? 2 : 1}]
     set enable [expr {$bit >= 5 ? "EN" : ""}]
-    lappend out "* bit $bit[expr {$bit == 9 ? ", doubled for the 8 um PMOS and 4 um NMOS switches" : ""}]"
+    lappend out "* bit $bit[expr {$scale == 2 ? ", doubled for the 16 um PMOS switches" : ""}]"
     lappend out {*}[inverter I$bit T$bit TB$bit 1]
     lappend out {*}[slice P$bit T$bit TB$bit $enable PP$bit NP$bit $scale]
     lappend out {*}[slice N$bit TB$bit T$bit $enable PN$bit NN$bit $scale]

@@ -12,12 +12,23 @@ proc units {prefix top bottom count} {
     return $lines
 }
 
-# Units a bit and reference switch widths (NMOS, PMOS); MSB widths scale with weight for equal settling,
-# LSB bits weigh 1/32 on the main node and take a quarter of that
+# Units a bit
 set units {9 16 8 8 7 4 6 2 5 1 4 16 3 8 2 4 1 2 0 1}
-set widths {
-    9 {4 8} 8 {2 4} 7 {1 2} 6 {0.5 1} 5 {0.42 0.5}
-    4 {1 2} 3 {0.5 1} 2 {0.42 0.5} 1 {0.42 0.5} 0 {0.42 0.5}
+
+# Reference switches a bit: NMOS W and L, PMOS W
+# Both arrays take the same PMOS width a unit, so a dragged LSB plate returns to VREF as fast as an MSB plate.
+# A PMOS switch has only VREF of gate drive and conducts 5 to 14 times less than an NMOS of equal width over
+# the corners. A high decision clears a bit while the next one, half as large, is set, and a clearing switch
+# that outruns the setting one drags the other plates past their rails. The clearing switch is the NMOS on
+# the P side and the PMOS on the N side, so the P-side NMOS is a sixteenth of the PMOS width and the N-side
+# NMOS a quarter. Long channels stand in for widths under the least.
+set switches(P) {
+    9 {1 0.15 16} 8 {0.5 0.15 8} 7 {0.42 0.25 4} 6 {0.42 0.5 2} 5 {0.42 1 1}
+    4 {1 0.15 16} 3 {0.5 0.15 8} 2 {0.42 0.25 4} 1 {0.42 0.5 2} 0 {0.42 1 1}
+}
+set switches(N) {
+    9 {4 0.15 16} 8 {2 0.15 8} 7 {1 0.15 4} 6 {0.5 0.15 2} 5 {0.42 0.15 1}
+    4 {4 0.15 16} 3 {2 0.15 8} 2 {1 0.15 4} 1 {0.5 0.15 2} 0 {0.42 0.15 1}
 }
 
 set out {}
@@ -68,19 +79,18 @@ foreach side {P N} {
     lappend out ""
 
     lappend out "* reference switches"
-    foreach {bit size} $widths {
-        lassign $size wn wp
-        set nnote [expr {$bit == 9 ? "0.3 kohm at tt, MSB tau near 0.1 ns" : ""}]
-        set pnote [expr {$bit == 9 ? "well at VREF against body effect, twice the NMOS width for its 1.2 V of drive" : ""}]
-        lappend out [mos MR$side$bit B$side$bit N$side$bit VSS VSS nfet_01v8 $wn 0.15 $nnote]
+    foreach {bit size} $switches($side) {
+        lassign $size wn ln wp
+        set pnote [expr {$bit == 9 ? "well at VREF against body effect; 0.48 kohm at tt, 0.76 kohm at ss_cold" : ""}]
+        lappend out [mos MR$side$bit B$side$bit N$side$bit VSS VSS nfet_01v8 $wn $ln]
         lappend out [mos PR$side$bit B$side$bit P$side$bit VREF VREF pfet_01v8 $wp 0.15 $pnote]
     }
     if {$side eq "P"} {
         lappend out [mos MRSP BSP NSP VSS VSS nfet_01v8 0.42 0.15 "sampling unit to ground at the hold edge"]
     } else {
-        lappend out [mos PRSN BSN PSN VREF VREF pfet_01v8 0.5 0.15 "sampling unit to VREF at the hold edge, so zero input is balanced"]
+        lappend out [mos PRSN BSN PSN VREF VREF pfet_01v8 1 0.15 "sampling unit to VREF at the hold edge, so zero input is balanced"]
         lappend out [mos MRTN BTN NTN VSS VSS nfet_01v8 0.42 0.15]
-        lappend out [mos PRTN BTN PTN VREF VREF pfet_01v8 0.5 0.15]
+        lappend out [mos PRTN BTN PTN VREF VREF pfet_01v8 1 0.15]
     }
     lappend out ""
 
