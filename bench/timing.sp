@@ -92,13 +92,15 @@ while pass lt 2
       meas tran ready when v(xdut.ready)=$&half rise=$&n td=$&edge
       let missing = missing + (ready lt 0)
 
-      * read the top-plate difference where the latch clock starts to rise
+      * Read the top-plate difference 0.5 ns before the latch clock reaches a tenth of VDD. The clock edge
+      * itself kicks the top plates by about 1 LSB within 0.3 ns, and a reading on the edge is noise.
       let clock = -1
       meas tran clock when v(xdut.clkl)=$&low rise=$&n td=$&edge
       let missing = missing + (clock lt 0) + (clock gt ready)
       let index = j * 10 + n - 1
       let sample = 0
-      meas tran sample find tpd at=$&clock
+      let before = clock - 0.5n
+      meas tran sample find tpd at=$&before
       let top[index] = sample
       let wait[index] = clock - previous
       if n gt 1
