@@ -54,12 +54,13 @@ check: test layout
 .PHONY: crossings offset-shares halfstep
 
 # Run each block's shortest bench at the crossings of the specification's ranges, outside CI
-# CROSSINGS_FLAGS=--schematic runs the schematic array in place of the extracted one.
-crossings: rtl
+# CROSSINGS_FLAGS=--schematic runs the schematic array in place of the extracted one, and CROSSINGS_OUT names
+# another run folder.
+crossings: rtl layout
 	tclsh scripts/crossings.tcl
 
 # Run transfer and timing with half the time step beside the benches' own step, outside CI
-halfstep: rtl
+halfstep: rtl layout
 	tclsh scripts/halfstep.tcl
 
 # Split the offset sigma into the shares of the preamplifier pair, its loads and the latch, outside CI

@@ -20,6 +20,12 @@ XT6 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XT7 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT8 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* clamp the output swing
+* At a residue of several hundred LSB the on device of the pair fell into deep triode, and the output and
+* tail then crept through the 24 kohm load for about 7 ns and pulled the top plate through the gate
+* (0.13 LSB at the first decision, ss_hot). The diodes are off at balance.
+XMCP OUTP OUTP OUTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; least size, so the outputs gain no load
+XMCN OUTN OUTN OUTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * load the route to the latch
 CWOUTP OUTP VSS 2f
 CWOUTN OUTN VSS 2f

@@ -19,7 +19,7 @@ set runs {
 
 set jobs [expr {[info exists env(CROSSINGS_JOBS)] ? $env(CROSSINGS_JOBS) : 4}]
 set flags [expr {[info exists env(CROSSINGS_FLAGS)] ? $env(CROSSINGS_FLAGS) : ""}]
-set out build/crossings
+set out [expr {[info exists env(CROSSINGS_OUT)] ? $env(CROSSINGS_OUT) : "build/crossings"}]
 file delete -force $out
 file mkdir $out
 

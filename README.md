@@ -2,30 +2,31 @@
 
 kei-split is a 10-bit, 1 MS/s differential successive-approximation ADC for SKY130. It samples a
 differential input of plus and minus 1.2 V (VREF = 1.2 V) at a 0.6 V common mode on the bottom plates of a
-5+5 split array of cap_mim_m3_1 units with a fractional bridge. A resistor-loaded preamplifier ahead of a
-StrongARM latch makes each decision, and an asynchronous SAR loop, clocked by the NAND of the latch outputs
-(READY), drives transistor switch drivers. One 1 MHz clock with a 50 % duty cycle runs the converter. While
+5+5 split array of cap_mim_m3_1 units with a fractional bridge. The input switches are NMOS devices with
+bootstrapped gates, so their on-resistance holds over the input range. A resistor-loaded preamplifier
+ahead of a StrongARM latch makes each decision, and an asynchronous SAR loop, clocked by the NAND of the
+latch outputs (READY), drives transistor switch drivers. One 1 MHz clock with a 50 % duty cycle runs the converter. While
 the clock is high the converter tracks, the falling edge is the hold edge, and the ten decisions follow on
 their own timing.
 
 ```
-            VINP   VINN                         VREF
-              |      |                            |
-          +---+------+---+   TOPP/TOPN   +--------+--+     +----------+
-          |  split_dac   |-------------->|  preamp   |---->|  latch   |--+ DOUT, READY
-          | 5+5 + bridge |               +-----------+     +----------+  |
-          |  TG sampling |<--+                 ^ NBIAS          ^ CLKL    |
-          +--------------+   |                 |                |         |
-                 ^           |            +----+---+      +-----+----+    |
-                 | bottom    |            |  bias  |      |  clkgen  |<---+ READY
-                 | plates    |            +--------+      | phases,  |<------- CLK
-          +------+-------+   | TOPSW,     +--------+      | replicas |
-          |   drivers    |   | INSW       |  refs  |      +-----+----+
-          | break before |   +------------| VCM    |            | TRACK, CLKB
-          |    make      |                +--------+            v
-          +--------------+<----- T9..T0 -------------------+-----------+
-                                                           | sar_logic |--> CODE9..0, VALID
-                                                           +-----------+
+          VINP   VINN                             VREF
+            |      |                                |
+        +---+------+---+  GP, GN  +--------------+  |
+        |   sampler    |--------->|  split_dac   |--+   TOPP/TOPN   +-----------+     +----------+
+        | bootstrapped |          | 5+5 + bridge |---------------->|  preamp   |---->|  latch   |--+ DOUT,
+        +------+-------+          +------+-------+                 +-----------+     +----------+  | READY
+               ^ INSW                    ^ bottom plates, TOPSW          ^ NBIAS          ^ CLKL    |
+                                         |                         +-----+--+      +------+---+    |
+                                  +------+-------+                 |  bias  |      |  clkgen  |<---+
+                                  |   drivers    |<-- EN           +--------+      | phases,  |<------- CLK
+                                  | break before |                 +--------+      | replicas |
+                                  |    make      |                 |  refs  |      +-----+----+
+                                  +--------------+                 |  VCM   |            | TRACK, CLKB,
+                                         ^                         +--------+            v INSW, TOPSW, EN
+                                         +----------------- T9..T0 -------------+-----------+
+                                                                                | sar_logic |--> CODE9..0, VALID
+                                                                                +-----------+
 ```
 
 ## Results

@@ -54,6 +54,82 @@ there, so about 6.5 kohm and 8 ns on the 1.2 pF plate.
 **VCM disturbance.** The top-plate switches kick VCM by up to 1.6 mV at ff_hot for a few nanoseconds, and
 0.034 mV remain at the hold edge.
 
+## Input sampler
+
+The input switches of the MSB array are single nfet_01v8 devices whose gates (GP, GN) come from a bootstrapped
+switch a side in `ip/sampler.sp`. The transmission gates of the first converter spread the sampling time
+constant with the input (V6 of the review). The failures below were met while the sampler was brought up on
+the `sampler` bench (schematic array).
+
+**BASE fell to -0.52 V at the start of tracking.** The gate charges from the boost capacitor through XMLK, and
+its current pulled the capacitor's bottom plate below ground while nothing held it. XMGS now holds BASE at
+ground until HOLDLATE falls, a few nanoseconds into tracking.
+
+**The gate lagged the hold edge.** At the hold edge the gate must follow BOOST down through XMLK before it is
+grounded, or the input switch stays on while the bottom plates move. BASE is now pulled down first by the
+weak XMGW, the device from the input to BASE (XMFO) is long so that XMGW wins, and the gate pull-down waits
+for HOLDLATE.
+
+**SINKM floated to -0.32 V.** With the INSWB device at the top of the NAND stack, the middle node was kicked
+below ground. The INSWB device is now at the bottom of the stack.
+
+**EN rose before the gates were off.** The drivers were enabled while the bootstrapped gates were still
+falling. EN now waits on INSD, a 30 kOhm and 300 fF delay from INSWB, twice the sampler's own delay, so both
+track over corners.
+
+**Ringing in the bench.** The trapezoidal rule rang on the floating top plates. The sampler bench runs with
+Gear integration.
+
+**Bench start-up artifact.** The first clock rise kicked the floating bottom plates, because the operating
+point was not that of a finished conversion. The bench now starts with code 512 in the operating point and
+the floating top plates at VCM.
+
+## Drawn array
+
+The split array is drawn by `layout/split_dac.tcl` (`make layout`) and extracted by `signoff`. The failures
+below were met while it was drawn.
+
+**Vias on the MIM top plates.** A metal-5 strap over the MIM top plates was refused by the kit's rules. The
+top plates are strapped in metal 4 through the generator's own vias.
+
+**Via pad area.** A via pad smaller than the met3.6 minimum area failed DRC. The pads are drawn at the minimum
+area.
+
+**The LSB array read 2.5 % light.** The bridge had been sized for an estimated 8 fF on the LSB node, while the
+extraction gave 39 fF. The bridge is now 4.15 um by 4.15 um, from the extracted 36.8 fF of the LSB node to
+ground and the 2.08 fF from the LSB node to the main top plate, counted as part of the bridge (weights,
+extracted, tt).
+
+**Bit 2 weight short of settling.** The weights bench first read each step after too short a wait, and
+weight 2 came out wrong. Each half-step now settles for 78 ns and the bench prints the residual.
+
+**Bit 4 coupled to the bridge's bottom plate.** A switched LSB plate beside the bridge coupled to the main
+node and moved the LSB weights. The termination unit, which does not switch during a conversion, is now the
+one placed beside the bridge.
+
+**A stale GDS passed.** Magic keeps running after a script error, so a GDS of an earlier run could be signed
+off. `make layout` removes the GDS first, and its absence fails the build.
+
+## DAC settling
+
+**LSB bottom plates pulled below ground (V2 of the review).** When bit 4 was cleared, the clearing NMOS of
+the larger bit dragged the LSB node down before the small PMOS switches of the LSB bits could hold their
+plates, and the 1 um PMOS switches then slewed from below ground. BP3 reached -0.50 V. The reference switches
+are now sized for equal drive a unit in both arrays (PMOS 1 um a unit, P-side NMOS 1/16 and N-side NMOS 1/4
+of the PMOS width), the bit-4 driver is doubled and the replicas follow the new sizes. The lowest bottom
+plate is now -0.17 V at ss_cold (timing, extracted array, five corners).
+
+**The top plate crept after a full-scale first decision (dac_residual_lsb 0.126 at ss_hot).** The timing
+bench compares the top-plate difference 0.5 ns before each latch clock with a second pass whose timers are
+held off longer. At ss_hot the first decision of the +1.1 V conversion read 0.126 LSB off the settled pass,
+and the other decisions under 0.03 LSB. A scratch run that printed the nodes every 5 ns after the hold edge
+found TOPN creeping by 2.5 mV with a time constant of about 7 ns after EN, and the same tail 7 ns later when
+EN was delayed by 7 ns, so it was not the sampler's gates. TOPN at 1.39 V held the preamplifier's on device
+in deep triode (drain 0.49 V, tail 0.48 V), so its output and tail settled together through the 24 kOhm load
+and pulled the top plate through the whole gate capacitance. Two minimum-size diode-connected NMOS across
+the preamplifier's outputs now clamp the swing, the on device stays out of deep triode, and the same scratch
+run read 0.008 LSB.
+
 ## Comparator
 
 **Latch hysteresis.** The first SR latch drove a floating NMOS, and a large previous decision biased the
