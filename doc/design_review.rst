@@ -1,8 +1,8 @@
 kei-split design review
 =======================
 
-The plan was reviewed before design work, and a second set of cases was read against the plan and the
-specification later. The table keeps each fault that held, the fix, and the run or test that covers it.
+The plan was reviewed before design work, a second set of cases was read against the plan and the
+specification later, and a third set came from runs of the first whole converter. The table keeps each fault that held, the fix, and the run or test that covers it.
 A cover that is not built yet is named with its reason and stands on the pending list.
 
 Findings of the first review
@@ -114,3 +114,62 @@ Cases of the second review
        settling delay of the RC timer.
      - transfer and timing benches. The 3 ns constraint in the flow is not built yet (pending row
        ``setup_slack``).
+
+Cases of the review of the first converter
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The README's start-up row said "within the 1 us ramp", while the start-up bench ramps VDD in 10 us.
+     - minor
+     - The row reads "within the 10 us ramp", as the bench runs.
+     - startup bench, all five corners, and the README's results table.
+   * - V2
+     - The DAC was still moving when the latch fired. A near-Nyquist sequence at tt read one code 3.7 LSB
+       off a fitted sine. Clearing bit 4 dragged the LSB node to -0.08 V and the bottom plates of bits 3 to
+       1, held at ground by their small switches, to as low as -0.50 V.
+     - serious
+     - The reference switches have equal drive a unit in both arrays (PMOS 1 um a unit, P-side NMOS 1/16
+       and N-side NMOS 1/4 of the PMOS width), the bit-4 driver is doubled and the replicas follow. Two
+       diode clamps across the preamplifier's outputs keep a full-scale residue from dragging the top
+       plate after the first decision.
+     - timing bench prints ``dac_residual_lsb`` against a settled pass with the timers held off, and
+       ``bottom_plate_min_v``, at every corner, with project goals of 0.1 LSB and -0.3 V.
+   * - V3
+     - The corner crossings were not run, and the READY period at fast corners was last measured before
+       the top-plate switch change.
+     - serious
+     - ``make crossings`` runs the shortest bench of each block at slow process, 1.98 V, -40 C and low
+       passives and at fast process, 1.62 V, 125 C and high passives, and timing at tt, ff_cold and
+       ff_hot, from a scratch copy of the configurations.
+     - ``make crossings`` outside CI, on the schematic and on the extracted array (design notes, Crossings).
+   * - V4
+     - The offset row has 23 % margin, with no measured split between its sources.
+     - minor
+     - The shares of the preamplifier pair, its loads and the latch are measured alone
+       (``make offset-shares``).
+     - offset bench, tt, 30 samples a share (design notes, Offset budget).
+   * - V5
+     - A figure that moves with the simulator's step is not a figure. A near-Nyquist sequence read five of
+       32 codes 3 to 12 LSB off with a 2 ns step where a 1 ns step gave clean codes.
+     - serious
+     - ``make halfstep`` runs transfer and timing with half the benches' step beside their own step and
+       compares the codes and times.
+     - ``make halfstep`` outside CI at tt and ss_hot (design notes, Time step).
+   * - V6
+     - The transmission-gate input switch spread its time constant with the input by up to 11 ns at
+       ss_cold, and no bench saw it, because the transfer bench converts held levels.
+     - serious
+     - A bootstrapped NMOS input switch a side (``ip/sampler.sp``), and EN waits for its gates to fall.
+       The transfer bench converts its 16 levels in an order that alternates between the two ends of the
+       range.
+     - sampler bench at every corner, tracking a near-Nyquist sine through the clock generator's phases,
+       with project goals on the held error (0.25 LSB), the device voltages and the phase order.

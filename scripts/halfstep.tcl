@@ -78,17 +78,23 @@ foreach bench $benches {
 spit $out/kei_split.toml $config
 
 # Run both steps
+# signoff sim exits non-zero whenever a row is unmet or unmeasured (the model's agreement row is never
+# measured here), so a run is judged by the figures and level lists that it leaves, not by its status.
 foreach {name path} [list full signoff/kei_split.toml half $out/kei_split.toml] {
     set command [list signoff sim $path {*}$benches --corner [join $corners ,] -j $jobs --out $out/$name]
     puts "halfstep: [join $command]"
-    if {[catch {exec {*}$command 2>@1} output]} {
-        fail "the $name-step run stopped: $output"
-    }
+    set status [catch {exec {*}$command 2>@1} output]
     spit $out/$name.log $output
+    puts "halfstep: the $name-step run exited with status $status"
+    set figures 0
     foreach line [split $output \n] {
         if {[regexp {^\S+ \S+: } $line]} {
             puts "  $name: $line"
+            incr figures
         }
+    }
+    if {$figures != [llength $benches] * [llength $corners]} {
+        fail "the $name-step run printed figures for $figures of [expr {[llength $benches] * [llength $corners]}] runs (see $out/$name.log)"
     }
 }
 

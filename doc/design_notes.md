@@ -198,6 +198,26 @@ benches hold RST_N low until 1.5 us and release it through 1 kOhm.
 **Icarus and $isunknown.** Icarus 13 reports a concatenation as unknown under $isunknown. The loop testbench
 gathers the outputs into one vector before it checks them.
 
+## Time step
+
+A figure that moves with the simulator's step is not a figure (V5 of the review). `make halfstep` ran the
+transfer and timing benches at tt and ss_hot with the benches' 1 ns step and again with 0.5 ns, on the
+extracted array with the bootstrapped sampler and the clamped preamplifier (commit bfe8e32 with the
+halfstep script's exit handling).
+
+| Bench, corner | 1 ns step | 0.5 ns step |
+|---|---|---|
+| transfer, tt | error 1.0 LSB, zero code 512 | error 0.8 LSB, zero code 512 |
+| transfer, ss_hot | error 0.8 LSB, zero code 512 | error 0.8 LSB, zero code 512 |
+| timing, tt | t_decide 187.86 ns, READY period 17.83 ns, residual 0.0086 LSB, lowest plate -0.113 V | 187.78 ns, 17.97 ns, 0.0071 LSB, -0.119 V |
+| timing, ss_hot | t_decide 282.11 ns, READY period 27.15 ns, residual 0.0081 LSB, lowest plate -0.124 V | 282.09 ns, 27.16 ns, 0.0092 LSB, -0.125 V |
+
+At ss_hot all 16 codes agree. At tt one code of 16 differs by one: -0.3667 V read 355 with the 1 ns step
+and 356 with 0.5 ns. Its ideal code is 355.56, 0.06 LSB from the edge between the two codes, so the step moves
+the conversion by less than 0.06 LSB there, and the transfer error moves from 1.0 to 0.8 LSB only because the
+endpoint fit weighs that one code. The timing figures agree within 0.14 ns and the residual within
+0.002 LSB. The benches' 1 ns step stands, and the transfer error is quoted as 0.8 to 1.0 LSB at tt.
+
 ## Crossings
 
 **Slow process, -40 C, 1.98 V, low passives (second review, case 3).** The transfer bench was run at this
