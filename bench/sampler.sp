@@ -134,7 +134,7 @@ save v(halfvdd) v(lsbref) v(topp) v(topn) v(topsw) v(en) v(t9) v(t8) v(t7) v(t6)
 + v(xdac.bp8) v(xdac.bp9) v(xdac.bsn) v(xdac.bsp) v(xsampler.basen) v(xsampler.basep)
 + v(xsampler.boostn) v(xsampler.boostp) v(xsampler.holdearly) v(xsampler.holdlate) v(xsampler.holdslow)
 + v(xsampler.linkn) v(xsampler.linkp) v(xsampler.sinkmn) v(xsampler.sinkmp) v(xsampler.sinkn)
-+ v(xsampler.sinkp) v(xsampler.tracklate) v(fx) v(fd)
++ v(xsampler.sinkp) v(xsampler.tiep) v(xsampler.tien) v(xsampler.tracklate) v(fx) v(fd)
 tran $&step 15.13u
 rusage totalcputime
 let half = v(halfvdd)[0]
@@ -256,24 +256,25 @@ echo "enable_to_input_ns = $&enable_to_input_ns"
 
 * largest voltage across any sampler device and input switch over the whole run
 set names = ( d1n d1p d2n d2p d3n d3p snap snbp spap spbp shp chp gwp gsp fop lkp lnp lfp ip9 ip8 ip7 ip6 ip5
-+ ips snan snbn span spbn shn chn gwn gsn fon lkn lnn lfn in9 in8 in7 in6 in5 ins )
++ ips snan snbn span spbn shn chn gwn gsn fon lkn lnn lfn in9 in8 in7 in6 in5 ins ftp fsp ftn fsn )
 set drains = ( xsampler.holdearly xsampler.holdearly xsampler.tracklate xsampler.tracklate xsampler.holdlate
 + xsampler.holdlate xsampler.sinkmp xsampler.sinkp xsampler.sinkp xsampler.sinkp gp
 + xsampler.boostp xsampler.basep xsampler.basep vinp gp xsampler.linkp xsampler.linkp vinp vinp
 + vinp vinp vinp vinp xsampler.sinkmn xsampler.sinkn xsampler.sinkn xsampler.sinkn gn
 + xsampler.boostn xsampler.basen xsampler.basen vinn gn xsampler.linkn xsampler.linkn vinn vinn
-+ vinn vinn vinn vinn )
++ vinn vinn vinn vinn vinp xsampler.tiep vinn xsampler.tien )
 set gates = ( insw insw xsampler.holdslow xsampler.holdslow xsampler.tracklate xsampler.tracklate inswb
 + xsampler.holdlate inswb xsampler.holdlate vdd gp xsampler.holdearly xsampler.holdlate gp
 + xsampler.linkp insw gp gp gp gp gp gp gp inswb xsampler.holdlate inswb xsampler.holdlate vdd gn
-+ xsampler.holdearly xsampler.holdlate gn xsampler.linkn insw gn gn gn gn gn gn gn )
++ xsampler.holdearly xsampler.holdlate gn xsampler.linkn insw gn gn gn gn gn gn gn gp insw gn insw )
 set sources = ( vss vdd vss vdd vss vdd vss xsampler.sinkmp vdd vdd xsampler.sinkp vdd vss vss xsampler.basep
 + xsampler.boostp xsampler.basep xsampler.boostp xdac.bp9 xdac.bp8 xdac.bp7 xdac.bp6 xdac.bp5
 + xdac.bsp vss xsampler.sinkmn vdd vdd xsampler.sinkn vdd vss vss xsampler.basen xsampler.boostn
-+ xsampler.basen xsampler.boostn xdac.bn9 xdac.bn8 xdac.bn7 xdac.bn6 xdac.bn5 xdac.bsn )
++ xsampler.basen xsampler.boostn xdac.bn9 xdac.bn8 xdac.bn7 xdac.bn6 xdac.bn5 xdac.bsn xsampler.tiep
++ xsampler.basep xsampler.tien xsampler.basen )
 let worst = 0
 let i = 1
-while i le 42
+while i le 46
   set d = $drains[$&i]
   set g = $gates[$&i]
   set s = $sources[$&i]

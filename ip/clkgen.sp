@@ -35,10 +35,11 @@ XMI3N INSW INSWB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365
 XMI3P INSW INSWB VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 
 * EN waits for the bootstrapped gates, which fall about 5 ns after INSW at tt behind the sampler's own
-* 15 kohm and 300 fF delay. The same resistor and capacitor at twice the time constant track it over corners.
+* 15 kohm and 300 fF delay. The same resistor and capacitor at a little over twice the time constant track
+* it over corners.
 XMI4N INSD0 INSWB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMI4P INSD0 INSWB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XRI INSD0 INSDR VSS sky130_fd_pr__res_high_po w=0.35 l=30
+XRI INSD0 INSDR VSS sky130_fd_pr__res_high_po w=0.35 l=32 ; 32 kohm keeps the gates off 1 ns before EN at ss_hot behind the slower INSW edges
 XCI INSDR VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XMI5N INSDB INSDR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMI5P INSDB INSDR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -146,7 +147,9 @@ XML2P CLKL LK0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 p
 CWTOPSW TOPSW VSS 15f
 CWTOPSWB TOPSWB VSS 15f
 CWINSW INSW VSS 20f
+XCINSW INSW VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; slows INSW, whose rise kicks HOLDEARLY past VDD and sets the gate charging current
 CWINSWB INSWB VSS 20f
+XCINSWB INSWB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; slows INSWB, whose edges kick INSW and the sampler's sinks past the rails
 CWCLKL CLKL VSS 5f
 
 .ends clkgen
