@@ -1,25 +1,10 @@
 # Sampler held-sample fit
 
-proc fail {message} {
-    puts stderr "sampler_fit: $message"
-    exit 1
-}
+set post_name sampler_fit
+source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 # Pick the samples file
-if {[llength $argv] == 1} {
-    set path [lindex $argv 0]
-} elseif {[llength $argv] == 0} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        fail "no samples file given and SIGNOFF_DIR is not set"
-    }
-    set path [file join $env(SIGNOFF_DIR) samples.txt]
-} else {
-    fail "usage: tclsh sampler_fit.tcl ?SAMPLES_FILE?"
-}
-if {![file readable $path]} {
-    fail "cannot read $path"
-}
-puts "sampler_fit: reading $path"
+set path [input_file samples.txt]
 
 # Bounded digits keep every accepted number finite
 set number {^[-+]?([0-9]{1,15}(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]{1,3})?$}
@@ -38,17 +23,9 @@ set settings {}
 set levels {}
 set samples {}
 set ended 0
-set channel [open $path r]
-set line_number 0
-while {[gets $channel line] >= 0} {
-    incr line_number
-    set text [string trim $line]
-    if {$text eq "" || [string index $text 0] eq "#"} {
-        continue
-    }
+foreach {line_number text} [data_lines $path] {
     set where "$path:$line_number"
     if {$ended} {
-        close $channel
         fail "$where: text after the end line"
     }
     set fields [regexp -all -inline {\S+} $text]
@@ -57,19 +34,16 @@ while {[gets $channel line] >= 0} {
     switch -- $word {
         lsb_v - frequency_hz - amplitude_v {
             if {[llength $values] != 1} {
-                close $channel
                 fail "$where: expected '$word VALUE', got '$text'"
             }
             check_numbers $where $values
             if {[dict exists $settings $word]} {
-                close $channel
                 fail "$where: $word is given twice"
             }
             dict set settings $word [expr {double([lindex $values 0])}]
         }
         dc - sine {
             if {[llength $values] != 3} {
-                close $channel
                 fail "$where: expected '$word INPUT_OR_TIME DAC_V HELD_V', got '$text'"
             }
             check_numbers $where $values
@@ -82,18 +56,15 @@ while {[gets $channel line] >= 0} {
         }
         end {
             if {[llength $values] != 0} {
-                close $channel
                 fail "$where: expected 'end', got '$text'"
             }
             set ended 1
         }
         default {
-            close $channel
             fail "$where: unknown line '$text'"
         }
     }
 }
-close $channel
 
 if {!$ended} {
     fail "$path has no end line, so the bench stopped before it read every sample"

@@ -1,52 +1,27 @@
 # Transfer endpoint fit
 
-proc fail {message} {
-    puts stderr "transfer_fit: $message"
-    exit 1
-}
+set post_name transfer_fit
+source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 # Pick the levels file
-if {[llength $argv] == 1} {
-    set path [lindex $argv 0]
-} elseif {[llength $argv] == 0} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        fail "no levels file given and SIGNOFF_DIR is not set"
-    }
-    set path [file join $env(SIGNOFF_DIR) levels.txt]
-} else {
-    fail "usage: tclsh transfer_fit.tcl ?LEVELS_FILE?"
-}
-if {![file readable $path]} {
-    fail "cannot read $path"
-}
-puts "transfer_fit: reading $path"
+set path [input_file levels.txt]
 
 # Bounded digits keep every accepted number finite
 set number {^[-+]?([0-9]{1,15}(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]{1,2})?$}
 
 # Read one level a line
 set levels {}
-set channel [open $path r]
-set line_number 0
-while {[gets $channel line] >= 0} {
-    incr line_number
-    set text [string trim $line]
-    if {$text eq "" || [string index $text 0] eq "#"} {
-        continue
-    }
+foreach {line_number text} [data_lines $path] {
     set fields [regexp -all -inline {\S+} $text]
     if {[llength $fields] != 2} {
-        close $channel
         fail "$path:$line_number: expected 'vin_volts code', got '$text'"
     }
     lassign $fields vin code
     if {![regexp $number $vin] || ![regexp {^[0-9]{1,4}$} $code] || [scan $code %d] > 1023} {
-        close $channel
         fail "$path:$line_number: expected a voltage and a code from 0 to 1023, got '$text'"
     }
     lappend levels [list [expr {double($vin)}] [scan $code %d]]
 }
-close $channel
 
 if {[llength $levels] < 3} {
     fail "$path holds [llength $levels] levels, at least 3 are needed"

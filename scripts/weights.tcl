@@ -1,60 +1,33 @@
 # Bit weights, DNL and INL from the array's steps
 
-proc fail {message} {
-    puts stderr "weights: $message"
-    exit 1
-}
+set post_name weights
+source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 # Pick the steps file
-if {[llength $argv] == 1} {
-    set path [lindex $argv 0]
-} elseif {[llength $argv] == 0} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        fail "no steps file given and SIGNOFF_DIR is not set"
-    }
-    set path [file join $env(SIGNOFF_DIR) steps.txt]
-} else {
-    fail "usage: tclsh weights.tcl ?STEPS_FILE?"
-}
-if {![file readable $path]} {
-    fail "cannot read $path"
-}
-puts "weights: reading $path"
+set path [input_file steps.txt]
 
 # Bounded digits keep every accepted number finite
 set number {^[-+]?([0-9]{1,15}(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]{1,2})?$}
 
 # Read one 'bit step_mv' pair a line, each bit once
 set steps [dict create]
-set channel [open $path r]
-set line_number 0
-while {[gets $channel line] >= 0} {
-    incr line_number
-    set text [string trim $line]
-    if {$text eq "" || [string index $text 0] eq "#"} {
-        continue
-    }
+foreach {line_number text} [data_lines $path] {
     set fields [regexp -all -inline {\S+} $text]
     if {[llength $fields] != 2} {
-        close $channel
         fail "$path:$line_number: expected 'bit step_mv', got '$text'"
     }
     lassign $fields bit step
     if {![regexp {^[0-9]$} $bit] || ![regexp $number $step]} {
-        close $channel
         fail "$path:$line_number: expected a bit from 0 to 9 and a step in mV, got '$text'"
     }
     if {[dict exists $steps $bit]} {
-        close $channel
         fail "$path:$line_number: bit $bit appears twice"
     }
     if {$step <= 0} {
-        close $channel
         fail "$path:$line_number: the step of bit $bit is not positive ($step mV)"
     }
     dict set steps $bit [expr {double($step)}]
 }
-close $channel
 for {set bit 0} {$bit < 10} {incr bit} {
     if {![dict exists $steps $bit]} {
         fail "$path holds no step for bit $bit"

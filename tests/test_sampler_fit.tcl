@@ -5,37 +5,7 @@ set script [file join $root scripts sampler_fit.tcl]
 set cases [file join $root tests cases]
 set failures 0
 
-# Run the fit and return its exit status and output
-proc run_fit {arguments} {
-    global script
-    set status 0
-    if {[catch {exec [info nameofexecutable] $script {*}$arguments 2>@1} output options]} {
-        set status 1
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        }
-    }
-    return [list $status $output]
-}
-
-proc report {name passed detail} {
-    global failures
-    if {$passed} {
-        puts "  ok    $name"
-    } else {
-        incr failures
-        puts "  FAIL  $name: $detail"
-    }
-}
-
-# Read a figure printed as 'name = number'
-proc figure {output name} {
-    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
-        return $value
-    }
-    return ""
-}
+source [file join $root tests harness.tcl]
 
 # Worst third-harmonic residual of the sample set that tests/cases holds: 13 samples 1 us apart from
 # 0.9 us, at 6/13 MHz. The harmonic falls in another bin of the 13, so the fit leaves it whole.
@@ -53,7 +23,7 @@ proc harmonic_worst {harmonic_lsb delay} {
 }
 
 proc expect_fit {name arguments error_lsb delay_ns gain} {
-    lassign [run_fit $arguments] status output
+    lassign [run_script $arguments] status output
     set problems {}
     if {$status != 0} {
         lappend problems "exit status $status: $output"
@@ -74,7 +44,7 @@ proc expect_fit {name arguments error_lsb delay_ns gain} {
 }
 
 proc expect_failure {name arguments message} {
-    lassign [run_fit $arguments] status output
+    lassign [run_script $arguments] status output
     set passed [expr {$status != 0 && [string match *$message* $output]
         && [figure $output held_error_lsb] eq ""}]
     report $name $passed "exit status $status, output: $output"

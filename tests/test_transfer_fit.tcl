@@ -5,38 +5,7 @@ set script [file join $root scripts transfer_fit.tcl]
 set cases [file join $root tests cases]
 set failures 0
 
-# Run the fit and return its exit status, output and error text
-proc run_fit {arguments} {
-    global script
-    set status 0
-    set error_text ""
-    if {[catch {exec [info nameofexecutable] $script {*}$arguments 2>@1} output options]} {
-        set status 1
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        }
-    }
-    return [list $status $output]
-}
-
-proc report {name passed detail} {
-    global failures
-    if {$passed} {
-        puts "  ok    $name"
-    } else {
-        incr failures
-        puts "  FAIL  $name: $detail"
-    }
-}
-
-# Read a figure printed as 'name = number'
-proc figure {output name} {
-    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
-        return $value
-    }
-    return ""
-}
+source [file join $root tests harness.tcl]
 
 # Read the residual printed for one input voltage
 proc residual {output vin} {
@@ -51,7 +20,7 @@ proc residual {output vin} {
 
 proc expect_fit {name file error_lsb residuals zero_code} {
     global cases
-    lassign [run_fit [list [file join $cases $file]]] status output
+    lassign [run_script [list [file join $cases $file]]] status output
     set problems {}
     if {$status != 0} {
         lappend problems "exit status $status: $output"
@@ -74,7 +43,7 @@ proc expect_fit {name file error_lsb residuals zero_code} {
 }
 
 proc expect_failure {name arguments message} {
-    lassign [run_fit $arguments] status output
+    lassign [run_script $arguments] status output
     set passed [expr {$status != 0 && [string match *$message* $output]
         && [figure $output error_lsb] eq ""}]
     report $name $passed "exit status $status, output: $output"
@@ -93,7 +62,7 @@ expect_fit "worst last and positive" worst_last_positive.txt 3.000 {-0.5 -2.0 0.
 
 puts "test_transfer_fit: post script from SIGNOFF_DIR"
 set env(SIGNOFF_DIR) [file join $cases post]
-lassign [run_fit {}] status output
+lassign [run_script {}] status output
 report "levels.txt in SIGNOFF_DIR" \
     [expr {$status == 0 && [figure $output error_lsb] eq "3.000" && [figure $output zero_code] eq "500"}] \
     "exit status $status, output: $output"

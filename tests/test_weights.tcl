@@ -5,42 +5,12 @@ set script [file join $root scripts weights.tcl]
 set cases [file join $root tests cases weights]
 set failures 0
 
-# Run the script and return its exit status and output
-proc run_weights {arguments} {
-    global script
-    set status 0
-    if {[catch {exec [info nameofexecutable] $script {*}$arguments 2>@1} output options]} {
-        set status 1
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        }
-    }
-    return [list $status $output]
-}
-
-proc report {name passed detail} {
-    global failures
-    if {$passed} {
-        puts "  ok    $name"
-    } else {
-        incr failures
-        puts "  FAIL  $name: $detail"
-    }
-}
-
-# Read a figure printed as 'name = number'
-proc figure {output name} {
-    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
-        return $value
-    }
-    return ""
-}
+source [file join $root tests harness.tcl]
 
 # Compare the named figures, and the signed worst DNL with its code
 proc expect_weights {name file expected worst} {
     global cases
-    lassign [run_weights [list [file join $cases $file]]] status output
+    lassign [run_script [list [file join $cases $file]]] status output
     set problems {}
     if {$status != 0} {
         lappend problems "exit status $status: $output"
@@ -62,7 +32,7 @@ proc expect_weights {name file expected worst} {
 }
 
 proc expect_failure {name arguments message} {
-    lassign [run_weights $arguments] status output
+    lassign [run_script $arguments] status output
     set passed [expr {$status != 0 && [string match *$message* $output]
         && [figure $output dnl_lsb] eq "" && [figure $output inl_lsb] eq ""}]
     report $name $passed "exit status $status, output: $output"
@@ -84,7 +54,7 @@ expect_weights "worst first and negative" dnl_worst_first_negative.txt \
 
 puts "test_weights: post script from SIGNOFF_DIR"
 set env(SIGNOFF_DIR) [file join $cases post]
-lassign [run_weights {}] status output
+lassign [run_script {}] status output
 report "steps.txt in SIGNOFF_DIR" \
     [expr {$status == 0 && [figure $output dnl_lsb] eq "1.0000" && [figure $output inl_lsb] eq "0.5000"}] \
     "exit status $status, output: $output"

@@ -84,6 +84,28 @@ Gear integration.
 point was not that of a finished conversion. The bench now starts with code 512 in the operating point and
 the floating top plates at VCM.
 
+**Devices past 1.98 V at ff (unmet).** Each MOS must stay within the 1.8 V devices' rating of 1.98 V
+across every pair of terminals in every transient. At ff the supply is itself 1.98 V, so every millivolt
+that a node overshoots a rail at a phase edge fails. The first sampler gave 2.033 V at ff_hot (XMGSN, BASEN
+34 mV below ground about 1.2 ns into tracking, because the gate's charging current returned through XMGS)
+and 2.021 V at ff_cold (XMLNN, BASEN 41 mV below ground when XMGS let go). HOLDEARLY, INSW, INSWB, LINK and
+SINK overshot the rails by 5 to 37 mV at the phase edges. Three repairs were run on the sampler bench
+(extracted array):
+
+| Attempt | ff_cold | ff_hot | Result |
+|---|---|---|---|
+| XMGS 8 um, XMLK 0.5 um long, XMCH 2 um, larger delay capacitors, a tie from the input to BASE | 2.037 V | 1.997 V | held error rose to 0.073 LSB, dropped |
+| BASE fed from VDD through a PMOS stack | | 2.057 V (XMLK) | BOOST and LINK rose above VDD while the gate was low, dropped |
+| Slow HOLDLATE fall (weak XMD3N), or XMGS 12 um | | 2.036 V (XMSPB), 2.006 V | HOLDLATE kicked 22 mV below ground, dropped |
+| XMGS 8 um, tie XMFT and XMFS from the input to BASE while INSW is high, stronger XMLF, XMSPA and XMD3P, 32 fF on INSW and INSWB, EN delay 32 kOhm | 2.003 V | 2.005 V | kept |
+
+The kept repair leaves the held error and the spread of tau as they were, and raises gate_to_enable at
+ss_hot from 0.99 to 1.25 ns. What still sets the figure is BASEN 14 mV below ground with HOLDLATE at
+1.991 V (XMGSN, ff_hot) and INSWB 20 mV above VDD with SINKN 4 mV below ground (XMSPAN, ff_cold). The boost
+capacitor is charged to exactly VDD, so while the gate is still low BASE must sit exactly at ground: below
+ground fails XMGS and XMLN, above ground fails XMLK, XMLF and XMCH. Charging the capacitor below VDD would
+cost the boost at 1.62 V. The goal stays unmet on the pending list with its best figure.
+
 ## Drawn array
 
 The split array is drawn by `layout/split_dac.tcl` (`make layout`) and extracted by `signoff`. The failures
