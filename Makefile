@@ -39,7 +39,7 @@ build/layout/split_dac.gds: layout/split_dac.tcl ip/split_dac.sp
 .PHONY: transfer check
 
 # Convert the 16 levels at typical
-transfer: rtl
+transfer: rtl layout
 	signoff sim signoff/kei_split.toml transfer --corner tt
 
 # Run the tests, then every configuration in sign-off

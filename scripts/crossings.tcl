@@ -61,17 +61,25 @@ foreach {config benches corners} $runs {
         lappend command {*}$flags
     }
     puts "crossings: [join $command]"
+    # signoff sim exits non-zero whenever a row is missed or unmeasured, so a group is judged by the
+    # figures that each of its runs prints
     set status [catch {exec {*}$command 2>@1} output]
     set log [open $folder.log w]
     puts $log $output
     close $log
+    set printed 0
     foreach line [split $output \n] {
         if {[regexp {^(\S+ \S+: |row |Not a sign-off)} $line]} {
             lappend summary $line
         }
+        if {[regexp {^\S+ \S+: \S+=} $line]} {
+            incr printed
+        }
     }
-    if {$status != 0} {
-        puts "crossings: [join $benches] at [join $corners {, }] stopped (see $folder.log)"
+    set expected [expr {[llength $benches] * [llength $corners]}]
+    puts "crossings: [join $benches] at [join $corners {, }]: $printed of $expected runs printed figures, exit status $status"
+    if {$printed != $expected} {
+        puts "crossings: a run printed no figures (see $folder.log)"
         incr failed
     }
 }
@@ -82,7 +90,7 @@ puts $channel [join $summary \n]
 close $channel
 puts [join $summary \n]
 if {$failed > 0} {
-    puts "crossings: $failed of $index groups stopped"
+    puts "crossings: $failed of $index groups had a run without figures"
     exit 1
 }
 puts "crossings: all $index groups ran; rows missed at a crossing are listed above and are not a failure of this target"

@@ -96,12 +96,12 @@ The GDS and the Magic views are built by `make layout` and are never committed.
 
 ## Set-up and tests
 
-The project needs ngspice 45 with Verilator for d_cosim (`vlnggen`), Icarus Verilog, tclsh, make, g++ and the
-sky130A kit under `PDK_ROOT`. It also needs `signoff`, the sign-off command of this project's machines,
+The project needs ngspice 45 with Verilator for d_cosim (`vlnggen`), Icarus Verilog, tclsh, make, g++, Magic,
+Netgen, KLayout and the sky130A kit under `PDK_ROOT`. It also needs `signoff`, the sign-off command of this project's machines,
 which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Convert the 16 levels at typical:
+Convert the 16 levels at typical, with the array drawn and extracted:
 
     make transfer
 
@@ -109,5 +109,5 @@ Run the tests and the whole sign-off:
 
     make check
 
-`make check` builds the loop from source, runs the tests in `tests/` and then `signoff run` on each
-configuration in `signoff/`. CI runs `.ci/run`, which installs what is missing and calls `make check`.
+`make check` builds the loop from source, draws the split array, runs the tests in `tests/` and then
+`signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what is missing and calls `make check`.

@@ -51,6 +51,15 @@ well at VDD gave 1.2 Mohm um and the lvt NMOS with its body at ground was held o
 operating point at ss, -40 C). The PMOS of the switch is now a pfet_01v8_lvt of 4 um by 0.35 um, 26 kohm um
 there, so about 6.5 kohm and 8 ns on the 1.2 pF plate.
 
+**The top plate leaked at ff, 125 C, 1.62 V (weights dnl 0.78 LSB).** The first crossing run read the dnl row
+of the extracted array at 0.78 LSB at fast process, 125 C, 1.62 V and high passives, against 0.19 LSB at
+ff_hot. The MSB weight came out 0.39 LSB short, and the top-plate difference did not return to its start
+after the MSB step. A scratch run that printed the nodes showed TOPP, 0.55 V above VCM during the MSB step,
+falling by 37 uV/ns while VCM rose: about 45 nA through the lvt PMOS switch to VCM, whose gate at VDD was
+only 0.17 V above its source at 1.62 V. The switch is now 8 um by 0.7 um, the same W/L with less drain-induced
+barrier lowering. In the same scratch run the drift fell to 1 uV/ns (a stack of two 8/0.35 devices gave only
+a third of the leak), and the crossing run reads 0.29 LSB (weights, extracted).
+
 **VCM disturbance.** The top-plate switches kick VCM by up to 1.6 mV at ff_hot for a few nanoseconds, and
 0.034 mV remain at the hold edge.
 
@@ -224,21 +233,21 @@ gathers the outputs into one vector before it checks them.
 
 A figure that moves with the simulator's step is not a figure (V5 of the review). `make halfstep` ran the
 transfer and timing benches at tt and ss_hot with the benches' 1 ns step and again with 0.5 ns, on the
-extracted array with the bootstrapped sampler and the clamped preamplifier (commit bfe8e32 with the
-halfstep script's exit handling).
+extracted array with the repaired sampler and the clamped preamplifier (commit 0455d97, before the top-plate
+switch was lengthened).
 
 | Bench, corner | 1 ns step | 0.5 ns step |
 |---|---|---|
-| transfer, tt | error 1.0 LSB, zero code 512 | error 0.8 LSB, zero code 512 |
+| transfer, tt | error 0.8 LSB, zero code 512 | error 0.8 LSB, zero code 512 |
 | transfer, ss_hot | error 0.8 LSB, zero code 512 | error 0.8 LSB, zero code 512 |
-| timing, tt | t_decide 187.86 ns, READY period 17.83 ns, residual 0.0086 LSB, lowest plate -0.113 V | 187.78 ns, 17.97 ns, 0.0071 LSB, -0.119 V |
-| timing, ss_hot | t_decide 282.11 ns, READY period 27.15 ns, residual 0.0081 LSB, lowest plate -0.124 V | 282.09 ns, 27.16 ns, 0.0092 LSB, -0.125 V |
+| timing, tt | t_decide 188.36 ns, READY period 17.86 ns, residual 0.017 LSB, lowest plate -0.117 V | 188.26 ns, 17.97 ns, 0.0085 LSB, -0.118 V |
+| timing, ss_hot | t_decide 282.72 ns, READY period 27.15 ns, residual 0.0085 LSB, lowest plate -0.125 V | 282.64 ns, 27.16 ns, 0.0073 LSB, -0.123 V |
 
-At ss_hot all 16 codes agree. At tt one code of 16 differs by one: -0.3667 V read 355 with the 1 ns step
-and 356 with 0.5 ns. Its ideal code is 355.56, 0.06 LSB from the edge between the two codes, so the step moves
-the conversion by less than 0.06 LSB there, and the transfer error moves from 1.0 to 0.8 LSB only because the
-endpoint fit weighs that one code. The timing figures agree within 0.14 ns and the residual within
-0.002 LSB. The benches' 1 ns step stands, and the transfer error is quoted as 0.8 to 1.0 LSB at tt.
+At ss_hot all 16 codes agree. At tt one code of 16 differs by one: -0.22 V read 419 with the 1 ns step and
+418 with 0.5 ns, and the error after the fit is 0.8 LSB with either step. The timing figures agree within
+0.11 ns and the residual within 0.01 LSB. The converter's own transition lies close to that level at tt: the
+first run of the same comparison (commit bfe8e32, before the sampler repair) read 418 there with both steps
+and flipped -0.3667 V instead (355 and 356, 0.06 LSB from the ideal code edge). The benches' 1 ns step stands.
 
 ## Crossings
 
