@@ -179,6 +179,18 @@ converter the latch clock waits for the settling delay after each DAC step, so t
 then decides correctly (latch bench, schematic, five corners). The RC timer is longer than that at the slow
 corners, where the preamplifier is slowest.
 
+**Wrong decision against 25 mV at ss, -40 C, 1.98 V.** The transfer bench read 1.2 LSB at ss_cold_hv, with
+-0.8067 V and +0.66 V each one code low. A scratch run at that crossing that converted +0.22 V, -0.8067 V
+three times, -0.5133 V and +0.66 V three times read -0.5133 V as 291 against 293.4 on the fitted line, while
+tt and ss_cold read 293. The state at each hold edge was clean (top-plate difference under 1 uV, every
+bottom plate within 1 uV of the input, LP and LN at their rails), so the previous conversion left nothing in
+the array. The eighth decision of that conversion had -2.84 mV on the top plates and +25 mV at the latch
+inputs, and the latch pulled LN low, the wrong way. LN was already 45 mV below LP when the latch clock was a
+fifth of the way up. The READY sense was a NAND whose LP input sat at the top of its stack and whose LN input
+sat at the bottom, so the two nodes carried unequal loads. With each node driving its own equal inverter
+and a NOR of the two, the same scratch run read 293. Removing the preamplifier's output clamp instead also read
+293, so the decision was marginal and the fix is the symmetric load rather than a measured offset.
+
 **Preamplifier noise.** A 10 um2 input pair gave 0.36 mV rms (noise, ss_hot), above the specification's
 0.35 mV. The pair is now 40 um by 0.5 um a device, which gives 0.217 mV at tt and 0.256 mV at ff_hot.
 
@@ -251,13 +263,42 @@ and flipped -0.3667 V instead (355 and 356, 0.06 LSB from the ideal code edge). 
 
 ## Crossings
 
-**Slow process, -40 C, 1.98 V, low passives (second review, case 3).** The transfer bench was run at this
-crossing outside CI, with an extra corner added to a scratch copy of the limits. With the first top-plate
-switch the error after the endpoint fit was 1.13 LSB. After the switch change above it is 1.53 LSB against
-0.6 LSB at tt, zero input reads 512, and no code is invalid. Three levels read one code off their tt result:
-732 (731 at tt, 731.0 ideal), 793 (794, 793.6) and 920 (919, 918.8). A scratch run at the same crossing that
-converted +0.953 V three times in a row read 919 each time, so the 920 of the sweep comes from the level
-before it, a disturbance under half an LSB at an input 0.26 LSB from a code edge; doubling the RC timer in
-that scratch run read 919, 918 and 919, no closer to the sweep's 920, so a longer settling delay does not
-explain it. The row is met there. The
-other crossings of the specification's ranges are not run yet and stay on the pending list.
+`make crossings` runs the shortest bench of each block at the two crossings of the specification's ranges
+that the five corners leave out, slow process with 1.98 V, -40 C and low passives (ss_cold_hv) and fast
+process with 1.62 V, 125 C and high passives (ff_hot_lv), and the timing bench at tt, ff_cold and ff_hot. It
+works on scratch copies of the configurations, so the locked corners stay as they are.
+
+### Extracted array
+
+The run below is on the extracted array at commit 5069e40 (`make crossings`).
+
+| Bench | ss_cold_hv | ff_hot_lv |
+|---|---|---|
+| transfer, error after the fit | 1.2 LSB, zero code 512, no invalid code | 0.8 LSB, zero code 512, no invalid code |
+| timing: hold edge to the tenth decision | 139.8 ns | 266.0 ns |
+| timing: shortest READY period | 13.24 ns | 25.49 ns |
+| timing: DAC residual, lowest bottom plate | 0.018 LSB, -0.228 V | 0.008 LSB, -0.125 V |
+| noise | 0.185 mV | 0.260 mV |
+| startup | within the ramp | within the ramp |
+| sampler: held error, spread of tau | 0.067 LSB, 0.005 ns | 0.049 LSB, 0.016 ns |
+| sampler: device voltage, gate to enable | 2.007 V (unmet), 1.75 ns | 1.639 V, 2.60 ns |
+| weights: dnl, inl | 0.195 LSB, 0.178 LSB | 0.287 LSB, 0.160 LSB |
+
+The timing bench at the corners gave a shortest READY period of 17.91 ns at tt, 12.40 ns at ff_cold and
+14.55 ns at ff_hot, all above the 10 ns floor under the loop's 100 MHz strobe, with DAC residuals of 0.009 to
+0.014 LSB.
+
+The sampler's device voltage misses at ss_cold_hv for the reason given under Input sampler, because the supply
+is 1.98 V there too. The first run of this target read the dnl row at 0.78 LSB at ff_hot_lv, which the
+lengthened top-plate switch repaired (see Array and references).
+
+### Schematic array
+
+The same target with `CROSSINGS_FLAGS=--schematic` ran at commit 0455d97, before the top-plate switch was
+lengthened. It read the transfer at 3.0 LSB at ss_cold_hv and 0.73 LSB at ff_hot_lv, the lowest bottom plate
+at -0.56 V at ss_cold_hv (timing) and the dnl row at 1.25 and 1.92 LSB (weights). The schematic no longer
+holds the 36.8 fF of the LSB node that the bridge is sized for, so its LSB array weighs 3.9 % heavy (weights
+at ss_cold_hv, LSB weights 1.0387) and its LSB node swings further. At ff_hot_lv the top-plate leak of the
+shorter switch adds to it. These runs show why every figure is
+judged on the extracted array, and none of them is quoted for the converter.
+
