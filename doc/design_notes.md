@@ -179,17 +179,22 @@ converter the latch clock waits for the settling delay after each DAC step, so t
 then decides correctly (latch bench, schematic, five corners). The RC timer is longer than that at the slow
 corners, where the preamplifier is slowest.
 
-**Wrong decision against 25 mV at ss, -40 C, 1.98 V.** The transfer bench read 1.2 LSB at ss_cold_hv, with
--0.8067 V and +0.66 V each one code low. A scratch run at that crossing that converted +0.22 V, -0.8067 V
-three times, -0.5133 V and +0.66 V three times read -0.5133 V as 291 against 293.4 on the fitted line, while
-tt and ss_cold read 293. The state at each hold edge was clean (top-plate difference under 1 uV, every
-bottom plate within 1 uV of the input, LP and LN at their rails), so the previous conversion left nothing in
-the array. The eighth decision of that conversion had -2.84 mV on the top plates and +25 mV at the latch
-inputs, and the latch pulled LN low, the wrong way. LN was already 45 mV below LP when the latch clock was a
-fifth of the way up. The READY sense was a NAND whose LP input sat at the top of its stack and whose LN input
-sat at the bottom, so the two nodes carried unequal loads. With each node driving its own equal inverter
-and a NOR of the two, the same scratch run read 293. Removing the preamplifier's output clamp instead also read
-293, so the decision was marginal and the fix is the symmetric load rather than a measured offset.
+**Wrong decisions at ss, -40 C, 1.98 V (unmet at that crossing).** The transfer bench read 1.2 LSB at
+ss_cold_hv, with -0.8067 V and +0.66 V each one code low. A scratch run at that crossing that converted
++0.22 V, -0.8067 V three times, -0.5133 V and +0.66 V three times read -0.5133 V as 291 against 293.4 on the
+fitted line, while tt and ss_cold read 293. The state at each hold edge was clean (top-plate difference under
+1 uV, every bottom plate within 1 uV of the input, LP and LN at their rails), so the previous conversion left
+nothing in the array. The eighth decision of that conversion (bit 2) had -2.84 mV on the top plates, as at
+ss_cold, and +25 mV at the latch inputs 0.5 ns before the latch clock, and the latch pulled LN low, the wrong
+way. LN was already 45 mV below LP when the latch clock was a fifth of the way up. Two changes each gave 293
+in that scratch run: equal inverters on LP and LN ahead of a NOR for READY, in place of the NAND that loads
+LP and LN unequally, and removing the preamplifier's output clamp. With the inverters, the transfer bench at
+ss_cold_hv then read -0.0733 V three codes high (484 against 481.2, 2.8 LSB), again a wrong bit-2 decision,
+against about 34 mV at the latch inputs. Neither change removes the cause, so the latch is kept as it was,
+and the crossing stays on the pending list with the 1.2 LSB of the bench order and the 2.4 LSB of the
+scratch order. The latch bench alone decides every case correctly at ss_cold_hv (dout lead 0.51 ns), so the
+cause lies in the latch's drive from the preamplifier inside the converter, where its input common mode is
+about 1.6 V and the latch clock pulls both preamplifier outputs down by 0.35 V.
 
 **Preamplifier noise.** A 10 um2 input pair gave 0.36 mV rms (noise, ss_hot), above the specification's
 0.35 mV. The pair is now 40 um by 0.5 um a device, which gives 0.217 mV at tt and 0.256 mV at ff_hot.
@@ -288,8 +293,9 @@ The timing bench at the corners gave a shortest READY period of 17.91 ns at tt, 
 14.55 ns at ff_hot, all above the 10 ns floor under the loop's 100 MHz strobe, with DAC residuals of 0.009 to
 0.014 LSB.
 
-The sampler's device voltage misses at ss_cold_hv for the reason given under Input sampler, because the supply
-is 1.98 V there too. The first run of this target read the dnl row at 0.78 LSB at ff_hot_lv, which the
+The transfer at ss_cold_hv is met in the bench order, but a scratch order read one level 2.4 LSB off through
+wrong latch decisions (see Comparator), so that crossing stays on the pending list. The sampler's device
+voltage misses at ss_cold_hv for the reason given under Input sampler, because the supply is 1.98 V there too. The first run of this target read the dnl row at 0.78 LSB at ff_hot_lv, which the
 lengthened top-plate switch repaired (see Array and references).
 
 ### Schematic array
