@@ -60,8 +60,8 @@ Findings of the first review
      - READY would run faster than the 100 MHz strobe at fast corners.
      - minor
      - The RC timer keeps the READY period at 10 ns or more.
-     - timing bench prints ``ready_period_min_ns`` (24.9 ns at ss_cold in CI, and 12.4 ns at ff_cold in a run
-       outside CI, because the row times the slow corners only).
+     - timing bench prints ``ready_period_min_ns``. The row times the slow corners in CI, and
+       ``make crossings`` times tt, ff_cold and ff_hot (12.40 ns at ff_cold, extracted array).
    * - R8
      - Zero input lies on the 511 to 512 threshold.
      - minor
@@ -105,8 +105,9 @@ Cases of the second review
      - serious
      - The clock generator has a scaled PMOS VREF switch and MIM replica beside the ground switch replica,
        and the latch clock waits for both and for the RC timer.
-     - transfer at ss, -40 C, 1.98 V, low passives, run outside CI: 1.53 LSB after the fit with the lvt
-       top-plate switch (1.13 LSB before it), zero input reads 512 (see the design notes).
+     - ``make crossings`` runs transfer and timing at ss, -40 C, 1.98 V, low passives, outside CI: 1.2 LSB
+       after the fit, zero input reads 512, DAC residual 0.018 LSB (extracted array). Wrong latch decisions
+       at that crossing stay on the pending list (see the design notes).
    * - C4
      - The READY-to-CODE delay of the logic is missing from the settling budget.
      - serious
