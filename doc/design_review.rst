@@ -54,14 +54,14 @@ Findings of the first review
      - A pfet_01v8_lvt input pair cannot reach the offset limit.
      - serious
      - NMOS input pair at a 0.9 V input common mode, 40 um by 0.5 um a device, sized for noise.
-     - offset bench (30 samples, sigma 2.70 mV at tt in CI), and the noise bench prints the tail headroom at every
+     - offset bench (30 samples, sigma 2.68 mV at tt in CI, extracted array), and the noise bench prints the tail headroom at every
        corner.
    * - R7
      - READY would run faster than the 100 MHz strobe at fast corners.
      - minor
      - The RC timer keeps the READY period at 10 ns or more.
      - timing bench prints ``ready_period_min_ns``. The row times the slow corners in CI, and
-       ``make crossings`` times tt, ff_cold and ff_hot (12.40 ns at ff_cold, extracted array).
+       ``make crossings`` times tt, ff_cold and ff_hot (12.39 ns at ff_cold, extracted array).
    * - R8
      - Zero input lies on the 511 to 512 threshold.
      - minor
@@ -106,7 +106,7 @@ Cases of the second review
      - The clock generator has a scaled PMOS VREF switch and MIM replica beside the ground switch replica,
        and the latch clock waits for both and for the RC timer.
      - ``make crossings`` runs transfer and timing at ss, -40 C, 1.98 V, low passives, outside CI: 1.2 LSB
-       after the fit, zero input reads 512, DAC residual 0.018 LSB (extracted array). Wrong latch decisions
+       after the fit, zero input reads 512, DAC residual 0.020 LSB (extracted array). Wrong latch decisions
        at that crossing stay on the pending list (see the design notes).
    * - C4
      - The READY-to-CODE delay of the logic is missing from the settling budget.

@@ -97,7 +97,7 @@ foreach side {P N} {
 
     lappend out "* top-plate switch to VCM and LSB node reset"
     lappend out [mos MT$side $top TOPSW VCM VSS nfet_01v8_lvt 2 0.15 "pulls up a plate kicked below VCM; near 0.9 V its body effect leaves it nearly off at 1.62 V"]
-    lappend out [mos PT$side $top TOPSWB VCM VDD pfet_01v8_lvt 8 0.7 "lvt for 26 kohm um at 0.9 V at ss, -40 C, 1.62 V (standard PMOS 1.2 Mohm um); at its least L a plate 0.55 V above VCM leaked 45 nA at ff, 125 C, 1.62 V"]
+    lappend out [mos PT$side $top TOPSWB VCM VDD pfet_01v8_lvt 4 0.35 "lvt at its least L: 26 kohm um at 0.9 V at ss, -40 C, 1.62 V (standard PMOS 1.2 Mohm um), so 6.5 kohm and 8 ns on the 1.2 pF plate"]
     if {$side eq "P"} {
         lappend out [mos ML$side $lsb TOPSW VSS VSS nfet_01v8 0.42 0.15 "reset to the rail that its bottom plates rest at"]
     } else {

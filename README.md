@@ -31,26 +31,38 @@ their own timing.
 
 ## Results
 
-Every figure below is from the schematic with transistors at the corner named, from `signoff run` in
-`.ci/run` on a clean clone, unless the row says otherwise. The array is not drawn yet, so no figure is from an
-extracted layout, and the real-number model is not written yet.
+Every figure below is from `signoff run` in `.ci/run` on a clean clone (commit 5cfbafc), with transistors at
+the corner named and the split array drawn and extracted, unless the row says otherwise. The real-number
+model is not written yet.
 
 | Figure | Limit | Result | Bench, corner |
 |---|---|---|---|
-| Transfer, 16 levels over plus and minus 1.1 V, endpoint fit | at most 2 LSB | 0.6 LSB at each corner | transfer, all five corners |
+| Transfer, 16 levels over plus and minus 1.1 V, endpoint fit | at most 2 LSB | 1.0 (tt, ff_hot), 0.8 (ss_cold, ss_hot, ff_cold) LSB | transfer, all five corners |
 | Code at 0 V differential, unfitted | 512 | 512 at each corner | transfer, all five corners |
-| Transfer at slow process, -40 C, 1.98 V, low passives | at most 2 LSB | 1.53 LSB | transfer, a corner added to a scratch copy, outside CI |
-| Comparator input-referred noise | at most 0.35 mV rms | 0.192 (ff_cold) to 0.256 (ff_hot) mV | noise, all five corners |
-| Converter offset, 30 fixed-seed samples | sigma at most 3.5 mV | 2.70 mV | offset, tt |
-| Hold edge to the tenth decision | at most 450 ns | 250 (ss_cold), 273 (ss_hot) ns | timing |
-| Shortest READY period | at least 10 ns | 24.95 (ss_cold), 27.1 (ss_hot); 12.4 (ff_cold, one run outside CI before the top-plate switch change) ns | timing |
-| Analog and driver supply current at 1 MS/s | at most 100 uA | 57.6 uA | power, tt |
+| Comparator input-referred noise | at most 0.35 mV rms | 0.191 (ff_cold) to 0.253 (ff_hot) mV | noise, all five corners |
+| Converter offset, 30 fixed-seed samples | sigma at most 3.5 mV | 2.68 mV | offset, tt |
+| Hold edge to the tenth decision | at most 450 ns | 261.6 (ss_cold), 282.7 (ss_hot) ns | timing |
+| Shortest READY period | at least 10 ns | 24.94 (ss_cold), 27.17 (ss_hot) ns; 12.40 (ff_cold) ns from `make crossings` | timing |
+| Analog and driver supply current at 1 MS/s | at most 100 uA | 60.2 uA | power, tt |
 | Idle current, clock stopped high | | 48.1 uA | power, tt |
-| Reference current | | 9.7 uA | power, tt |
+| Reference current | | 11.3 uA | power, tt |
 | Start-up, supply ramp to bias within 5 % | at most 10 us | within the 10 us ramp | startup, all five corners |
+| Systematic DNL from the extracted bit weights | at most 0.6 LSB | DNL_FIGURES | weights (split_dac), all five corners |
 
-The rows that are not met or not built yet are listed in `signoff/pending` with their reasons. The design
-review is kept in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.md`.
+The project's own goals on the parts that act in time are judged in the same run:
+
+| Figure | Goal | Result | Bench |
+|---|---|---|---|
+GOAL_ROWS
+
+The rows that are not met or not built yet are listed in `signoff/pending` with their reasons. Runs outside
+CI are named in the design notes: the crossings of the specification's ranges (`make crossings`), the
+half-step comparison (`make halfstep`) and the offset shares (`make offset-shares`). The sampler's device
+voltage misses its goal at every corner with a 1.98 V supply, and wrong latch decisions at slow process,
+-40 C and 1.98 V stay open. The design review is kept in `doc/design_review.rst`, and each design failure met
+so far is in `doc/design_notes.md`.
+
+![Drawn split array](doc/split_dac_layout.png)
 
 ## Ports
 

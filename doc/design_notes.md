@@ -51,14 +51,17 @@ well at VDD gave 1.2 Mohm um and the lvt NMOS with its body at ground was held o
 operating point at ss, -40 C). The PMOS of the switch is now a pfet_01v8_lvt of 4 um by 0.35 um, 26 kohm um
 there, so about 6.5 kohm and 8 ns on the 1.2 pF plate.
 
-**The top plate leaked at ff, 125 C, 1.62 V (weights dnl 0.78 LSB).** The first crossing run read the dnl row
-of the extracted array at 0.78 LSB at fast process, 125 C, 1.62 V and high passives, against 0.19 LSB at
-ff_hot. The MSB weight came out 0.39 LSB short, and the top-plate difference did not return to its start
-after the MSB step. A scratch run that printed the nodes showed TOPP, 0.55 V above VCM during the MSB step,
-falling by 37 uV/ns while VCM rose: about 45 nA through the lvt PMOS switch to VCM, whose gate at VDD was
-only 0.17 V above its source at 1.62 V. The switch is now 8 um by 0.7 um, the same W/L with less drain-induced
-barrier lowering. In the same scratch run the drift fell to 1 uV/ns (a stack of two 8/0.35 devices gave only
-a third of the leak), and the crossing run reads 0.29 LSB (weights, extracted).
+**The top plate leaks at ff, 125 C, 1.62 V (unmet at that crossing).** The crossing run reads the dnl row of
+the extracted array at 0.78 LSB at fast process, 125 C, 1.62 V and high passives, against 0.19 LSB at ff_hot.
+The MSB weight comes out 0.39 LSB short, and the top-plate difference does not return to its start after the
+MSB step. A scratch run that printed the nodes showed TOPP, 0.55 V above VCM during the MSB step, falling by
+37 uV/ns while VCM rose: about 45 nA through the lvt PMOS switch to VCM, whose gate at VDD is only 0.17 V
+above its source at 1.62 V. A switch of 8 um by 0.7 um, the same W/L with less drain-induced barrier lowering,
+cut the drift to 1 uV/ns in that scratch run and read the crossing at 0.29 LSB, and a stack of two 8/0.35
+devices cut it to a third only. The longer switch was dropped again, because its higher threshold at ss_cold
+left the top plates tracking VCM through a time constant that delayed the sample by 19.7 ns, and the sampler
+bench then read a held error of 0.30 LSB at ss_cold against its 0.25 LSB goal. The 4/0.35 switch stands, and
+the crossing stays on the pending list.
 
 **VCM disturbance.** The top-plate switches kick VCM by up to 1.6 mV at ff_hot for a few nanoseconds, and
 0.034 mV remain at the hold edge.
@@ -180,9 +183,11 @@ then decides correctly (latch bench, schematic, five corners). The RC timer is l
 corners, where the preamplifier is slowest.
 
 **Wrong decisions at ss, -40 C, 1.98 V (unmet at that crossing).** The transfer bench read 1.2 LSB at
-ss_cold_hv, with -0.8067 V and +0.66 V each one code low. A scratch run at that crossing that converted
-+0.22 V, -0.8067 V three times, -0.5133 V and +0.66 V three times read -0.5133 V as 291 against 293.4 on the
-fitted line, while tt and ss_cold read 293. The state at each hold edge was clean (top-plate difference under
+ss_cold_hv, with -0.8067 V and +0.66 V each one code low. A scratch run at that crossing, with the 8/0.7
+top-plate switch tried at the time (see Array and references), that converted +0.22 V, -0.8067 V three
+times, -0.5133 V and +0.66 V three times read -0.5133 V as 291 against 293.4 on the fitted line, while tt
+and ss_cold read 293. With the 4/0.35 switch the same order read 293 there and -0.8067 V as 167 the first
+time and 168 after it. The state at each hold edge was clean (top-plate difference under
 1 uV, every bottom plate within 1 uV of the input, LP and LN at their rails), so the previous conversion left
 nothing in the array. The eighth decision of that conversion (bit 2) had -2.84 mV on the top plates, as at
 ss_cold, and +25 mV at the latch inputs 0.5 ns before the latch clock, and the latch pulled LN low, the wrong
@@ -191,8 +196,7 @@ in that scratch run: equal inverters on LP and LN ahead of a NOR for READY, in p
 LP and LN unequally, and removing the preamplifier's output clamp. With the inverters, the transfer bench at
 ss_cold_hv then read -0.0733 V three codes high (484 against 481.2, 2.8 LSB), again a wrong bit-2 decision,
 against about 34 mV at the latch inputs. Neither change removes the cause, so the latch is kept as it was,
-and the crossing stays on the pending list with the 1.2 LSB of the bench order and the 2.4 LSB of the
-scratch order. The latch bench alone decides every case correctly at ss_cold_hv (dout lead 0.51 ns), so the
+and the crossing stays on the pending list with the 1.2 LSB of the bench order. The latch bench alone decides every case correctly at ss_cold_hv (dout lead 0.51 ns), so the
 cause lies in the latch's drive from the preamplifier inside the converter, where its input common mode is
 about 1.6 V and the latch clock pulls both preamplifier outputs down by 0.35 V.
 
@@ -211,7 +215,8 @@ off inside its subcircuit. A sigma from 30 samples is known to about 13 % (one s
 | Preamplifier input pair | XM1, XM2 of the preamplifier | 2.06 mV |
 | Preamplifier loads | XRP, XRN | 1.05 mV |
 | Latch, referred through the preamplifier | every device of the latch | 1.84 mV |
-| Whole converter (CI, all devices) | | 2.70 mV |
+| Whole converter (CI, all devices, same array) | | 2.70 mV |
+| Whole converter (CI at commit 5cfbafc, extracted array, bootstrapped sampler) | | 2.68 mV |
 
 The three shares add in quadrature to 2.95 mV, within the spread of 30 samples of the 2.70 mV of all devices,
 so the tail, the array and the switches add little. The pair and the latch are the shares that a trim of later
@@ -250,8 +255,8 @@ gathers the outputs into one vector before it checks them.
 
 A figure that moves with the simulator's step is not a figure (V5 of the review). `make halfstep` ran the
 transfer and timing benches at tt and ss_hot with the benches' 1 ns step and again with 0.5 ns, on the
-extracted array with the repaired sampler and the clamped preamplifier (commit 0455d97, before the top-plate
-switch was lengthened).
+extracted array with the repaired sampler and the clamped preamplifier (commit 0455d97, whose circuits are
+those of this release).
 
 | Bench, corner | 1 ns step | 0.5 ns step |
 |---|---|---|
@@ -275,28 +280,27 @@ works on scratch copies of the configurations, so the locked corners stay as the
 
 ### Extracted array
 
-The run below is on the extracted array at commit 5069e40 (`make crossings`).
+The run below is on the extracted array at commit 0455d97 (`make crossings`).
 
 | Bench | ss_cold_hv | ff_hot_lv |
 |---|---|---|
-| transfer, error after the fit | 1.2 LSB, zero code 512, no invalid code | 0.8 LSB, zero code 512, no invalid code |
+| transfer, error after the fit | 1.2 LSB, zero code 512, no invalid code | 0.67 LSB, zero code 512, no invalid code |
 | timing: hold edge to the tenth decision | 139.8 ns | 266.0 ns |
-| timing: shortest READY period | 13.24 ns | 25.49 ns |
-| timing: DAC residual, lowest bottom plate | 0.018 LSB, -0.228 V | 0.008 LSB, -0.125 V |
+| timing: shortest READY period | 13.23 ns | 25.49 ns |
+| timing: DAC residual, lowest bottom plate | 0.020 LSB, -0.228 V | 0.062 LSB, -0.125 V |
 | noise | 0.185 mV | 0.260 mV |
 | startup | within the ramp | within the ramp |
 | sampler: held error, spread of tau | 0.067 LSB, 0.005 ns | 0.049 LSB, 0.016 ns |
-| sampler: device voltage, gate to enable | 2.007 V (unmet), 1.75 ns | 1.639 V, 2.60 ns |
-| weights: dnl, inl | 0.195 LSB, 0.178 LSB | 0.287 LSB, 0.160 LSB |
+| sampler: device voltage, gate to enable | 2.003 V (unmet), 1.67 ns | 1.639 V, 2.71 ns |
+| weights: dnl | 0.195 LSB | 0.78 LSB (unmet) |
 
-The timing bench at the corners gave a shortest READY period of 17.91 ns at tt, 12.40 ns at ff_cold and
-14.55 ns at ff_hot, all above the 10 ns floor under the loop's 100 MHz strobe, with DAC residuals of 0.009 to
-0.014 LSB.
+The timing bench at the corners gave a shortest READY period of 17.86 ns at tt, 12.39 ns at ff_cold and
+14.37 ns at ff_hot, all above the 10 ns floor under the loop's 100 MHz strobe.
 
-The transfer at ss_cold_hv is met in the bench order, but a scratch order read one level 2.4 LSB off through
-wrong latch decisions (see Comparator), so that crossing stays on the pending list. The sampler's device
-voltage misses at ss_cold_hv for the reason given under Input sampler, because the supply is 1.98 V there too. The first run of this target read the dnl row at 0.78 LSB at ff_hot_lv, which the
-lengthened top-plate switch repaired (see Array and references).
+The dnl row misses at ff_hot_lv through the top-plate leak described under Array and references. The transfer
+at ss_cold_hv is met in the bench order, but wrong latch decisions there read one level 2.4 LSB off in a
+scratch order with the longer top-plate switch (see Comparator). The sampler's device voltage misses at ss_cold_hv for the reason given under
+Input sampler, because the supply is 1.98 V there too. These three stay on the pending list.
 
 ### Schematic array
 
