@@ -54,7 +54,7 @@ Findings of the first review
      - A pfet_01v8_lvt input pair cannot reach the offset limit.
      - serious
      - NMOS input pair at a 0.9 V input common mode, 40 um by 0.5 um a device, sized for noise.
-     - offset bench (30 samples, sigma 2.68 mV at tt in CI, extracted array), and the noise bench prints the tail headroom at every
+     - offset bench (30 samples, sigma 2.62 mV at tt in CI, extracted array), and the noise bench prints the tail headroom at every
        corner.
    * - R7
      - READY would run faster than the 100 MHz strobe at fast corners.

@@ -31,35 +31,43 @@ their own timing.
 
 ## Results
 
-Every figure below is from `signoff run` in `.ci/run` on a clean clone (commit 5cfbafc), with transistors at
+Every figure below is from `signoff run` in `.ci/run` on a clean clone (commit 6f57f5d), with transistors at
 the corner named and the split array drawn and extracted, unless the row says otherwise. The real-number
 model is not written yet.
 
 | Figure | Limit | Result | Bench, corner |
 |---|---|---|---|
-| Transfer, 16 levels over plus and minus 1.1 V, endpoint fit | at most 2 LSB | 1.0 (tt, ff_hot), 0.8 (ss_cold, ss_hot, ff_cold) LSB | transfer, all five corners |
+| Transfer, 16 levels over plus and minus 1.1 V, endpoint fit | at most 2 LSB | 0.8 LSB at each corner | transfer, all five corners |
 | Code at 0 V differential, unfitted | 512 | 512 at each corner | transfer, all five corners |
 | Comparator input-referred noise | at most 0.35 mV rms | 0.191 (ff_cold) to 0.253 (ff_hot) mV | noise, all five corners |
-| Converter offset, 30 fixed-seed samples | sigma at most 3.5 mV | 2.68 mV | offset, tt |
-| Hold edge to the tenth decision | at most 450 ns | 261.6 (ss_cold), 282.7 (ss_hot) ns | timing |
-| Shortest READY period | at least 10 ns | 24.94 (ss_cold), 27.17 (ss_hot) ns; 12.40 (ff_cold) ns from `make crossings` | timing |
-| Analog and driver supply current at 1 MS/s | at most 100 uA | 60.2 uA | power, tt |
+| Converter offset, 30 fixed-seed samples | sigma at most 3.5 mV | 2.62 mV | offset, tt |
+| Hold edge to the tenth decision | at most 450 ns | 261.5 (ss_cold), 282.7 (ss_hot) ns | timing |
+| Shortest READY period | at least 10 ns | 24.88 (ss_cold), 27.15 (ss_hot) ns; 12.39 (ff_cold) ns from `make crossings` | timing |
+| Analog and driver supply current at 1 MS/s | at most 100 uA | 60.1 uA | power, tt |
 | Idle current, clock stopped high | | 48.1 uA | power, tt |
 | Reference current | | 11.3 uA | power, tt |
 | Start-up, supply ramp to bias within 5 % | at most 10 us | within the 10 us ramp | startup, all five corners |
-| Systematic DNL from the extracted bit weights | at most 0.6 LSB | DNL_FIGURES | weights (split_dac), all five corners |
+| Systematic DNL from the extracted bit weights | at most 0.6 LSB | 0.17 (tt) to 0.27 (ss_hot) LSB; 5.96 to 7.57 LSB with the planted layout fault | weights (split_dac), all five corners |
 
 The project's own goals on the parts that act in time are judged in the same run:
 
 | Figure | Goal | Result | Bench |
 |---|---|---|---|
-GOAL_ROWS
+| Wrong latch decisions, overload case included | 0 | 0 at each corner | latch |
+| DOUT settled ahead of READY | at least 0.3 ns | 0.44 (ff_cold) to 1.07 (ss_cold) ns | latch |
+| Held error of a near-Nyquist sine after a constant-delay fit | at most 0.25 LSB | 0.047 (ss_hot) to 0.069 (ss_cold) LSB | sampler |
+| Largest voltage across a sampler device | at most 1.98 V | 1.64 (ss_hot) to 1.82 (tt) V; 2.004 (ff_cold), 2.005 (ff_hot) V, unmet | sampler |
+| Bootstrapped gates off before EN | at least 0.5 ns | 1.25 (ss_hot) to 2.81 (ss_cold) ns | sampler |
+| EN before the end of the input phase | at least 0 ns | 0.37 (ff_cold) to 1.12 (ss_cold) ns | sampler |
+| DAC residual at the latch clock | at most 0.1 LSB | 0.006 (ss_cold) to 0.017 (tt) LSB | timing |
+| Lowest bottom plate after the hold edge | at least -0.3 V | -0.168 V (ss_cold) | timing |
 
 The rows that are not met or not built yet are listed in `signoff/pending` with their reasons. Runs outside
 CI are named in the design notes: the crossings of the specification's ranges (`make crossings`), the
 half-step comparison (`make halfstep`) and the offset shares (`make offset-shares`). The sampler's device
-voltage misses its goal at every corner with a 1.98 V supply, and wrong latch decisions at slow process,
--40 C and 1.98 V stay open. The design review is kept in `doc/design_review.rst`, and each design failure met
+voltage misses its goal at every corner with a 1.98 V supply, and two crossings stay open: wrong latch
+decisions at slow process, -40 C and 1.98 V, and a top-plate leak that reads the dnl row at 0.78 LSB at fast
+process, 125 C and 1.62 V. The design review is kept in `doc/design_review.rst`, and each design failure met
 so far is in `doc/design_notes.md`.
 
 ![Drawn split array](doc/split_dac_layout.png)

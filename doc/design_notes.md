@@ -151,7 +151,7 @@ the larger bit dragged the LSB node down before the small PMOS switches of the L
 plates, and the 1 um PMOS switches then slewed from below ground. BP3 reached -0.50 V. The reference switches
 are now sized for equal drive a unit in both arrays (PMOS 1 um a unit, P-side NMOS 1/16 and N-side NMOS 1/4
 of the PMOS width), the bit-4 driver is doubled and the replicas follow the new sizes. The lowest bottom
-plate is now -0.17 V at ss_cold (timing, extracted array, five corners).
+plate is now -0.17 V at ss_cold (timing, extracted array, five corners, CI at commit 6f57f5d).
 
 **The top plate crept after a full-scale first decision (dac_residual_lsb 0.126 at ss_hot).** The timing
 bench compares the top-plate difference 0.5 ns before each latch clock with a second pass whose timers are
@@ -216,7 +216,7 @@ off inside its subcircuit. A sigma from 30 samples is known to about 13 % (one s
 | Preamplifier loads | XRP, XRN | 1.05 mV |
 | Latch, referred through the preamplifier | every device of the latch | 1.84 mV |
 | Whole converter (CI, all devices, same array) | | 2.70 mV |
-| Whole converter (CI at commit 5cfbafc, extracted array, bootstrapped sampler) | | 2.68 mV |
+| Whole converter (CI at commit 6f57f5d, extracted array, bootstrapped sampler) | | 2.62 mV |
 
 The three shares add in quadrature to 2.95 mV, within the spread of 30 samples of the 2.70 mV of all devices,
 so the tail, the array and the switches add little. The pair and the latch are the shares that a trim of later
