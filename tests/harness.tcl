@@ -31,3 +31,26 @@ proc figure {output name} {
     }
     return ""
 }
+
+# Expect the script to stop with the message and to print none of its result figures
+proc expect_failure {name arguments message} {
+    global result_figures
+    lassign [run_script $arguments] status output
+    set passed [expr {$status != 0 && [string match *$message* $output]}]
+    foreach result $result_figures {
+        if {[figure $output $result] ne ""} {
+            set passed 0
+        }
+    }
+    report $name $passed "exit status $status, output: $output"
+}
+
+# Print the verdict and exit with it
+proc finish {test} {
+    global failures
+    if {$failures > 0} {
+        puts "$test: $failures failed"
+        exit 1
+    }
+    puts "$test: passed"
+}

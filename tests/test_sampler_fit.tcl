@@ -5,6 +5,7 @@ set script [file join $root scripts sampler_fit.tcl]
 set cases [file join $root tests cases]
 set failures 0
 
+set result_figures {held_error_lsb}
 source [file join $root tests harness.tcl]
 
 # Worst third-harmonic residual of the sample set that tests/cases holds: 13 samples 1 us apart from
@@ -43,13 +44,6 @@ proc expect_fit {name arguments error_lsb delay_ns gain} {
     report $name [expr {[llength $problems] == 0}] [join $problems "; "]
 }
 
-proc expect_failure {name arguments message} {
-    lassign [run_script $arguments] status output
-    set passed [expr {$status != 0 && [string match *$message* $output]
-        && [figure $output held_error_lsb] eq ""}]
-    report $name $passed "exit status $status, output: $output"
-}
-
 puts "test_sampler_fit: known answers"
 expect_fit "2 LSB third harmonic, 0.5 ns late, falling gain" [list [file join $cases sampler_harmonic.txt]] \
     [harmonic_worst 2.0 0.5e-9] 0.5 1.0
@@ -80,8 +74,4 @@ foreach {file message} {
     expect_failure $file [list [file join $cases $file]] $message
 }
 
-if {$failures > 0} {
-    puts "test_sampler_fit: $failures failed"
-    exit 1
-}
-puts "test_sampler_fit: passed"
+finish test_sampler_fit

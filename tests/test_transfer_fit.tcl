@@ -5,6 +5,7 @@ set script [file join $root scripts transfer_fit.tcl]
 set cases [file join $root tests cases]
 set failures 0
 
+set result_figures {error_lsb}
 source [file join $root tests harness.tcl]
 
 # Read the residual printed for one input voltage
@@ -40,13 +41,6 @@ proc expect_fit {name file error_lsb residuals zero_code} {
         lappend problems "zero_code '$value', expected '$zero_code'"
     }
     report $name [expr {[llength $problems] == 0}] [join $problems "; "]
-}
-
-proc expect_failure {name arguments message} {
-    lassign [run_script $arguments] status output
-    set passed [expr {$status != 0 && [string match *$message* $output]
-        && [figure $output error_lsb] eq ""}]
-    report $name $passed "exit status $status, output: $output"
 }
 
 puts "test_transfer_fit: known answers"
@@ -87,8 +81,4 @@ foreach {file message} {
     expect_failure $file [list [file join $cases $file]] $message
 }
 
-if {$failures > 0} {
-    puts "test_transfer_fit: $failures failed"
-    exit 1
-}
-puts "test_transfer_fit: passed"
+finish test_transfer_fit

@@ -5,6 +5,7 @@ set script [file join $root scripts weights.tcl]
 set cases [file join $root tests cases weights]
 set failures 0
 
+set result_figures {dnl_lsb inl_lsb}
 source [file join $root tests harness.tcl]
 
 # Compare the named figures, and the signed worst DNL with its code
@@ -29,13 +30,6 @@ proc expect_weights {name file expected worst} {
         }
     }
     report $name [expr {[llength $problems] == 0}] [join $problems "; "]
-}
-
-proc expect_failure {name arguments message} {
-    lassign [run_script $arguments] status output
-    set passed [expr {$status != 0 && [string match *$message* $output]
-        && [figure $output dnl_lsb] eq "" && [figure $output inl_lsb] eq ""}]
-    report $name $passed "exit status $status, output: $output"
 }
 
 puts "test_weights: known answers"
@@ -76,8 +70,4 @@ foreach {file message} {
     expect_failure $file [list [file join $cases $file]] $message
 }
 
-if {$failures > 0} {
-    puts "test_weights: $failures failed"
-    exit 1
-}
-puts "test_weights: passed"
+finish test_weights
