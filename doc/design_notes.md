@@ -271,6 +271,14 @@ At ss_hot all 16 codes agree. At tt one code of 16 differs by one: -0.22 V read 
 first run of the same comparison (commit bfe8e32, before the sampler repair) read 418 there with both steps
 and flipped -0.3667 V instead (355 and 356, 0.06 LSB from the ideal code edge). The benches' 1 ns step stands.
 
+## Sign-off configuration
+
+**Goals on bench figures were never judged.** The first goals on the latch, sampler and settling figures
+named the bench figures directly (`latch.wrong_decisions`), and `signoff run` stopped on them with "this run
+measured no figure", because a goal sees only the figures of a run's rows and a bench that no row uses is not
+run at all. Each figure now has a row of the project's own with the same bound and `stretch = true`, and the
+goals bound the rows' figures (`spec.dac_residual`). CI at commit 6f57f5d judged all eight.
+
 ## Crossings
 
 `make crossings` runs the shortest bench of each block at the two crossings of the specification's ranges
