@@ -73,8 +73,8 @@ module model_tb;
         // Full scale is plus and minus vref differential
         amplitude = model.vref * 10.0 ** (dbfs / 20.0);
         omega = 2.0 * 3.14159265358979323846 * cycles * rate / points;
-        $display("model_tb: sine of %0d cycles in %0d points at %g S/s, %g V peak, noise %0d, seed %0d",
-                 cycles, points, rate, amplitude, model.noise, model.seed);
+        $display("model_tb: sine of %0d cycles in %0d points at %g S/s, %g V peak",
+                 cycles, points, rate, amplitude);
 
         file = open_output(out);
         $fdisplay(file, "# points %0d", points);
@@ -125,7 +125,7 @@ module model_tb;
         $fclose(file);
         if (levels == 0)
             $fatal(1, "model_tb: %s holds no level", path);
-        $display("model_tb: converted %0d levels, noise %0d, seed %0d", levels, model.noise, model.seed);
+        $display("model_tb: converted %0d levels", levels);
     endtask
 
     initial begin
@@ -147,6 +147,7 @@ module model_tb;
             model.seed = -whole_text("seed", text.substr(1, text.len() - 1));
         else
             model.seed = whole_text("seed", text);
+        $display("model_tb: noise %0d, seed %0d", model.noise, model.seed);
 
         // Icarus 13 miscompiles a case on a string, so the mode is picked by comparisons
         if (mode == "sine")
