@@ -14,8 +14,8 @@ module model_tb;
     function automatic int whole_text(input string name, input string text);
         int value = 0;
 
-        if (text.len() > 9)
-            $fatal(1, "model_tb: +%s=%s is not a whole number of at most 9 digits", name, text);
+        if (text.len() == 0 || text.len() > 9)
+            $fatal(1, "model_tb: +%s=%s is not a whole number of 1 to 9 digits", name, text);
         for (int index = 0; index < text.len(); index++) begin
             if (!model.is_digit(text[index]))
                 $fatal(1, "model_tb: +%s=%s is not a whole number", name, text);

@@ -23,7 +23,7 @@ module kei_split_model;
 
     localparam int COUNT = 20;
 
-    // Name the values of the file in the order of the table
+    // Name the values of the parameters file by index
     // Icarus has no unpacked array parameters, so the names come from a case.
     function automatic string name_of(input int index);
         case (index)
@@ -205,7 +205,7 @@ module kei_split_model;
         if (!loaded)
             $fatal(1, "kei_split_model: sample before load");
 
-        // Hold each pin late by its own switch
+        // Let each pin lag by the delay of its own switch
         vp = input_cm + x / 2.0;
         vn = input_cm - x / 2.0;
         hp = vp - tau(vp) * (slope / 2.0);

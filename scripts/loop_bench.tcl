@@ -45,6 +45,9 @@ while {[gets $channel line] >= 0} {
 if {[catch {close $channel} message]} {
     fail "vvp failed: $message"
 }
+if {[regexp -line {^(FATAL|ERROR|VVP ERROR)} $output]} {
+    fail "vvp reported an error"
+}
 
 # Require both figures
 foreach name {mismatches codes} {

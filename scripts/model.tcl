@@ -70,6 +70,9 @@ proc model_run {dir arguments} {
     if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {
         error "model_run: vvp failed: $output"
     }
+    if {[regexp -line {^(FATAL|ERROR|VVP ERROR)} $output]} {
+        error "model_run: vvp reported an error: $output"
+    }
     foreach line [split $output \n] {
         if {[string match model_tb:* $line]} {
             puts $line

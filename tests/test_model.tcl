@@ -233,6 +233,7 @@ foreach {name message arguments} [list \
     "mode square"         "neither sine nor levels"     [lreplace $good 2 2 +mode=square] \
     "noise 2"             "+noise=2 must be 0 or 1"     [lreplace $good 4 4 +noise=2] \
     "seed x"              "+seed=x is not a whole"      [lreplace $good 3 3 +seed=x] \
+    "seed minus"          "+seed= is not a whole"       [lreplace $good 3 3 +seed=-] \
     "points 4k"           "+points=4k is not a whole"   [lreplace $sine 5 5 +points=4k] \
     "no +cycles"          "+cycles= is missing"         [lreplace $sine 6 6] \
     "cycles at half"      "under half of +points=64"    [lreplace $sine 6 6 +cycles=32] \
