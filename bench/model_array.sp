@@ -22,11 +22,13 @@ RREFS REFS VREF 20
 * the sampler's ground as a named node
 VGND VSS 0 0
 
-* Thirteen samples, each tracked for 200 ns and held for 100 ns: hold edges at 0.3 us and every 0.3 us after.
-* Each sample is held at the code whose lower edge it sits on, so the residue on the top plates stays within
-* a few LSB, where the preamplifier's input capacitance is constant; at larger residues its change would be
-* read as weight. The inputs stay within plus and minus 0.6 V, away from the rails. Samples: code 512 at 0 V
-* and at 8 LSB, 512 + 2^k at 2^k LSB for bits 0 to 8, then 256 at -0.6 V and 768 at +0.6 V for bit 9.
+* A first conversion at code 512, then thirteen samples, each tracked for 200 ns and held for 100 ns: hold
+* edges at 0.3 us and every 0.3 us after. The first conversion sets every bottom plate as a conversion
+* leaves it, so no sample starts from the operating point. Each sample is held at the code whose lower edge
+* it sits on, so the residue on the top plates stays within a few LSB, where the preamplifier's input
+* capacitance is constant; at larger residues its change would be read as weight. The inputs stay within
+* plus and minus 0.6 V, away from the rails. Samples: code 512 at 0 V and at 8 LSB, 512 + 2^k at 2^k LSB
+* for bits 0 to 8, then 256 at -0.6 V and 768 at +0.6 V for bit 9.
 VCLK CLKS 0 pwl(0 {vdd}
 + 0.300u {vdd} 0.301u 0 0.400u 0 0.401u {vdd}
 + 0.600u {vdd} 0.601u 0 0.700u 0 0.701u {vdd}
@@ -40,7 +42,8 @@ VCLK CLKS 0 pwl(0 {vdd}
 + 3.000u {vdd} 3.001u 0 3.100u 0 3.101u {vdd}
 + 3.300u {vdd} 3.301u 0 3.400u 0 3.401u {vdd}
 + 3.600u {vdd} 3.601u 0 3.700u 0 3.701u {vdd}
-+ 3.900u {vdd} 3.901u 0)
++ 3.900u {vdd} 3.901u 0 4.000u 0 4.001u {vdd}
++ 4.200u {vdd} 4.201u 0)
 RCLK CLKS CLK 50
 
 * differential inputs (VINP - VINN) of the samples, applied as each tracking phase starts
@@ -58,20 +61,20 @@ RCLK CLKS CLK 50
 .param x11 = -0.6
 .param x12 = 0.6
 VINPS INPS 0 pwl(0 {0.6 + x0 / 2}
-+ 0.400u {0.6 + x0 / 2} 0.405u {0.6 + x1 / 2} 0.700u {0.6 + x1 / 2} 0.705u {0.6 + x2 / 2}
-+ 1.000u {0.6 + x2 / 2} 1.005u {0.6 + x3 / 2} 1.300u {0.6 + x3 / 2} 1.305u {0.6 + x4 / 2}
-+ 1.600u {0.6 + x4 / 2} 1.605u {0.6 + x5 / 2} 1.900u {0.6 + x5 / 2} 1.905u {0.6 + x6 / 2}
-+ 2.200u {0.6 + x6 / 2} 2.205u {0.6 + x7 / 2} 2.500u {0.6 + x7 / 2} 2.505u {0.6 + x8 / 2}
-+ 2.800u {0.6 + x8 / 2} 2.805u {0.6 + x9 / 2} 3.100u {0.6 + x9 / 2} 3.105u {0.6 + x10 / 2}
-+ 3.400u {0.6 + x10 / 2} 3.405u {0.6 + x11 / 2} 3.700u {0.6 + x11 / 2} 3.705u {0.6 + x12 / 2})
++ 0.700u {0.6 + x0 / 2} 0.705u {0.6 + x1 / 2} 1.000u {0.6 + x1 / 2} 1.005u {0.6 + x2 / 2}
++ 1.300u {0.6 + x2 / 2} 1.305u {0.6 + x3 / 2} 1.600u {0.6 + x3 / 2} 1.605u {0.6 + x4 / 2}
++ 1.900u {0.6 + x4 / 2} 1.905u {0.6 + x5 / 2} 2.200u {0.6 + x5 / 2} 2.205u {0.6 + x6 / 2}
++ 2.500u {0.6 + x6 / 2} 2.505u {0.6 + x7 / 2} 2.800u {0.6 + x7 / 2} 2.805u {0.6 + x8 / 2}
++ 3.100u {0.6 + x8 / 2} 3.105u {0.6 + x9 / 2} 3.400u {0.6 + x9 / 2} 3.405u {0.6 + x10 / 2}
++ 3.700u {0.6 + x10 / 2} 3.705u {0.6 + x11 / 2} 4.000u {0.6 + x11 / 2} 4.005u {0.6 + x12 / 2})
 RINP INPS VINP 100
 VINNS INNS 0 pwl(0 {0.6 - x0 / 2}
-+ 0.400u {0.6 - x0 / 2} 0.405u {0.6 - x1 / 2} 0.700u {0.6 - x1 / 2} 0.705u {0.6 - x2 / 2}
-+ 1.000u {0.6 - x2 / 2} 1.005u {0.6 - x3 / 2} 1.300u {0.6 - x3 / 2} 1.305u {0.6 - x4 / 2}
-+ 1.600u {0.6 - x4 / 2} 1.605u {0.6 - x5 / 2} 1.900u {0.6 - x5 / 2} 1.905u {0.6 - x6 / 2}
-+ 2.200u {0.6 - x6 / 2} 2.205u {0.6 - x7 / 2} 2.500u {0.6 - x7 / 2} 2.505u {0.6 - x8 / 2}
-+ 2.800u {0.6 - x8 / 2} 2.805u {0.6 - x9 / 2} 3.100u {0.6 - x9 / 2} 3.105u {0.6 - x10 / 2}
-+ 3.400u {0.6 - x10 / 2} 3.405u {0.6 - x11 / 2} 3.700u {0.6 - x11 / 2} 3.705u {0.6 - x12 / 2})
++ 0.700u {0.6 - x0 / 2} 0.705u {0.6 - x1 / 2} 1.000u {0.6 - x1 / 2} 1.005u {0.6 - x2 / 2}
++ 1.300u {0.6 - x2 / 2} 1.305u {0.6 - x3 / 2} 1.600u {0.6 - x3 / 2} 1.605u {0.6 - x4 / 2}
++ 1.900u {0.6 - x4 / 2} 1.905u {0.6 - x5 / 2} 2.200u {0.6 - x5 / 2} 2.205u {0.6 - x6 / 2}
++ 2.500u {0.6 - x6 / 2} 2.505u {0.6 - x7 / 2} 2.800u {0.6 - x7 / 2} 2.805u {0.6 - x8 / 2}
++ 3.100u {0.6 - x8 / 2} 3.105u {0.6 - x9 / 2} 3.400u {0.6 - x9 / 2} 3.405u {0.6 - x10 / 2}
++ 3.700u {0.6 - x10 / 2} 3.705u {0.6 - x11 / 2} 4.000u {0.6 - x11 / 2} 4.005u {0.6 - x12 / 2})
 RINN INNS VINN 100
 
 * Trial code of each sample, from 15 ns after its hold edge until the next clock rise. The LSB array's
@@ -88,27 +91,28 @@ VT9 T9 0 pwl(0 0
 + 2.715u 0 2.716u {vdd} 2.800u {vdd} 2.801u 0
 + 3.015u 0 3.016u {vdd} 3.100u {vdd} 3.101u 0
 + 3.315u 0 3.316u {vdd} 3.400u {vdd} 3.401u 0
-+ 3.915u 0 3.916u {vdd} 4.000u {vdd} 4.001u 0)
-VT8 T8 0 pwl(0 0
-+ 3.315u 0 3.316u {vdd} 3.400u {vdd} 3.401u 0
 + 3.615u 0 3.616u {vdd} 3.700u {vdd} 3.701u 0
-+ 3.915u 0 3.916u {vdd} 4.000u {vdd} 4.001u 0)
++ 4.215u 0 4.216u {vdd} 4.300u {vdd} 4.301u 0)
+VT8 T8 0 pwl(0 0
++ 3.615u 0 3.616u {vdd} 3.700u {vdd} 3.701u 0
++ 3.915u 0 3.916u {vdd} 4.000u {vdd} 4.001u 0
++ 4.215u 0 4.216u {vdd} 4.300u {vdd} 4.301u 0)
 VT7 T7 0 pwl(0 0
-+ 3.015u 0 3.016u {vdd} 3.100u {vdd} 3.101u 0)
++ 3.315u 0 3.316u {vdd} 3.400u {vdd} 3.401u 0)
 VT6 T6 0 pwl(0 0
-+ 2.715u 0 2.716u {vdd} 2.800u {vdd} 2.801u 0)
++ 3.015u 0 3.016u {vdd} 3.100u {vdd} 3.101u 0)
 VT5 T5 0 pwl(0 0
-+ 2.415u 0 2.416u {vdd} 2.500u {vdd} 2.501u 0)
++ 2.715u 0 2.716u {vdd} 2.800u {vdd} 2.801u 0)
 VT4 T4 0 pwl(0 0
-+ 2.115u 0 2.116u {vdd} 2.200u {vdd} 2.201u 0)
++ 2.415u 0 2.416u {vdd} 2.500u {vdd} 2.501u 0)
 VT3 T3 0 pwl(0 0
-+ 1.815u 0 1.816u {vdd} 1.900u {vdd} 1.901u 0)
++ 2.115u 0 2.116u {vdd} 2.200u {vdd} 2.201u 0)
 VT2 T2 0 pwl(0 0
-+ 1.515u 0 1.516u {vdd} 1.600u {vdd} 1.601u 0)
++ 1.815u 0 1.816u {vdd} 1.900u {vdd} 1.901u 0)
 VT1 T1 0 pwl(0 0
-+ 1.215u 0 1.216u {vdd} 1.300u {vdd} 1.301u 0)
++ 1.515u 0 1.516u {vdd} 1.600u {vdd} 1.601u 0)
 VT0 T0 0 pwl(0 0
-+ 0.915u 0 0.916u {vdd} 1.000u {vdd} 1.001u 0)
++ 1.215u 0 1.216u {vdd} 1.300u {vdd} 1.301u 0)
 
 * the latch stays reset, so no timer runs
 VDONE DONE 0 {vdd}
@@ -165,7 +169,7 @@ XUC UX VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 .control
 set num_threads=1
 save v(topp) v(topn) v(gp) v(gn) v(vinp) v(vinn) v(fd) v(fx) i(vux)
-tran $&step 4.0u
+tran $&step 4.3u
 rusage totalcputime
 
 * read each held residue 95 ns after its hold edge, and the boost 3 ns before it
@@ -187,7 +191,7 @@ let boost_x = vector(26)
 let boost_v = vector(26)
 let i = 0
 while i lt 13
-  let hold = 0.3u + i * 0.3u
+  let hold = 0.6u + i * 0.3u
   let read = hold + 95n
   let before = hold - 3n
   let top_p = -10

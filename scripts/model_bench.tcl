@@ -1,5 +1,6 @@
 # Model bench
 
+set started [clock seconds]
 set here [file dirname [file normalize [info script]]]
 source [file join $here model_blocks.tcl]
 source [file join $here model.tcl]
@@ -35,3 +36,4 @@ foreach line [figures spectrum.tcl $codes {sndr_db sfdr_db hd3_dbc enob_bits}] {
 foreach line [figures weights.tcl $steps {dnl_lsb inl_lsb}] {
     puts $line
 }
+puts "model bench: done in [expr {[clock seconds] - $started}] s"

@@ -1,5 +1,6 @@
 # Transfer bench, transistors beside the model
 
+set started [clock seconds]
 set here [file dirname [file normalize [info script]]]
 source [file join $here model_blocks.tcl]
 source [file join $here model.tcl]
@@ -123,3 +124,4 @@ foreach vin $levels transistor $transistor_codes model [lrange $model_codes 0 15
 }
 puts "agreement_lsb = $worst"
 puts "model_zero_code = [lindex $model_codes 16]"
+puts "transfer bench: done in [expr {[clock seconds] - $started}] s"
