@@ -31,8 +31,11 @@ VINNS INNS 0 pwl(
 .control
 set num_threads=1
 save v(halfvdd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
-+ v(xdut.xdac.lp) v(xdut.xdac.ln)
++ v(xdut.xdac.lp) v(xdut.xdac.ln) v(xdut.topp) v(xdut.topn) v(clk)
 tran 1n 29.2u
+
+* keep the top plates for the datasheet's conversion plot
+wrdata top_plates.txt v(clk) v(xdut.topp) v(xdut.topn)
 
 * read each code 100 ns after the clock rise that ends its conversion
 let half = v(halfvdd)[0]

@@ -36,4 +36,49 @@ foreach line [figures spectrum.tcl $codes {sndr_db sfdr_db hd3_dbc enob_bits}] {
 foreach line [figures weights.tcl $steps {dnl_lsb inl_lsb}] {
     puts $line
 }
+# Split the SNDR into its terms: each term alone on an ideal converter of the same gain, with its noise
+# power taken as the excess over the quantisation alone
+set values [dict create]
+foreach line [split [read [set channel [open $params r]]] "\n"] {
+    if {[regexp {^\s*([a-z_0-9]+)\s+(\S+)\s*$} $line -> name value]} {
+        dict set values $name $value
+    }
+}
+close $channel
+set ideal $values
+set unit [expr {[dict get $values gain] * 2.0 * [dict get $values vref] / 1024.0}]
+for {set bit 0} {$bit < 10} {incr bit} {
+    dict set ideal step_$bit [expr {$unit * (1 << $bit)}]
+}
+dict set ideal top_zero [expr {512.5 * $unit}]
+foreach name {cmp_offset cmp_noise ktc_noise tau_0 tau_1 tau_2} {
+    dict set ideal $name 0
+}
+set terms [dict create quantisation {} comparator {cmp_noise} sampled {ktc_noise} sampler {tau_0 tau_1 tau_2} \
+    weights {top_zero step_9 step_8 step_7 step_6 step_5 step_4 step_3 step_2 step_1 step_0}]
+set signal [expr {pow([dict get $values vref] * pow(10, -0.5 / 20), 2) / 2}]
+puts "model bench: SNDR budget, each term alone, rms at the input"
+dict for {term names} $terms {
+    set case $ideal
+    foreach name $names {
+        dict set case $name [dict get $values $name]
+    }
+    set folder [file join $env(SIGNOFF_DIR) budget $term]
+    file mkdir $folder
+    model_write_params [file join $folder params.txt] $case
+    if {[catch {model_sine [file join $folder params.txt] $folder 1 1} term_codes]} {
+        blocks::fail $term_codes
+    }
+    regexp {= (\S+)$} [lindex [figures spectrum.tcl $term_codes sndr_db] 0] -> term_sndr
+    set power [expr {$signal / pow(10, $term_sndr / 10)}]
+    if {$term eq "quantisation"} {
+        set quantisation $power
+        puts [format "budget_quantisation_db = %.3f" $term_sndr]
+        puts [format "budget_quantisation_uv = %.1f" [expr {sqrt($power) * 1e6}]]
+    } else {
+        set excess [expr {max(0.0, $power - $quantisation)}]
+        puts [format "budget_%s_db = %.3f" $term $term_sndr]
+        puts [format "budget_%s_uv = %.1f" $term [expr {sqrt($excess) * 1e6}]]
+    }
+}
 puts "model bench: done in [expr {[clock seconds] - $started}] s"

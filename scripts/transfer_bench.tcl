@@ -123,5 +123,13 @@ foreach vin $levels transistor $transistor_codes model [lrange $model_codes 0 15
     }
 }
 puts "agreement_lsb = $worst"
+
+# Keep both codes of each level for the datasheet
+set channel [open [file join $directory agreement.txt] w]
+puts $channel "# vin_v transistor_code model_code"
+foreach vin $levels transistor $transistor_codes model [lrange $model_codes 0 15] {
+    puts $channel "$vin $transistor $model"
+}
+close $channel
 puts "model_zero_code = [lindex $model_codes 16]"
 puts "transfer bench: done in [expr {[clock seconds] - $started}] s"

@@ -35,11 +35,8 @@ for {set bit 0} {$bit < 10} {incr bit} {
 }
 
 # Take the LSB from the endpoints, full scale over 1023 codes
-set total 0.0
-dict for {bit step} $steps {
-    set total [expr {$total + $step}]
-}
-set lsb [expr {$total / 1023.0}]
+source [file join [file dirname [file normalize [info script]]] linearity.tcl]
+lassign [code_linearity $steps] lsb rows
 puts [format "lsb_mv = %.6f" $lsb]
 for {set bit 9} {$bit >= 0} {incr bit -1} {
     set step [dict get $steps $bit]
@@ -47,30 +44,21 @@ for {set bit 9} {$bit >= 0} {incr bit -1} {
     puts [format "  bit %d: %.4f LSB" $bit [expr {$step / $lsb}]]
 }
 
-# Walk every code and keep the worst step and the worst level
-set previous 0.0
+# Keep the worst step and the worst level
 set dnl 0.0
 set dnl_code 0
 set inl 0.0
 set inl_code 0
-for {set code 1} {$code < 1024} {incr code} {
-    set level 0.0
-    for {set bit 0} {$bit < 10} {incr bit} {
-        if {($code >> $bit) & 1} {
-            set level [expr {$level + [dict get $steps $bit]}]
-        }
-    }
-    set step_error [expr {($level - $previous) / $lsb - 1.0}]
+foreach row $rows {
+    lassign $row code step_error level_error
     if {abs($step_error) > abs($dnl)} {
         set dnl $step_error
         set dnl_code $code
     }
-    set level_error [expr {$level / $lsb - $code}]
     if {abs($level_error) > abs($inl)} {
         set inl $level_error
         set inl_code $code
     }
-    set previous $level
 }
 puts [format "weights: worst DNL %+.4f LSB entering code %d, worst INL %+.4f LSB at code %d" \
     $dnl $dnl_code $inl $inl_code]
