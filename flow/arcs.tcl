@@ -1,0 +1,3 @@
+# Clear and preset arcs
+
+set ::sta_preset_clear_arcs_enabled 1
