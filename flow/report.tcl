@@ -3,6 +3,7 @@
 set results $::env(FLOW_RESULTS)
 set lib_dir $::env(FLOW_LIB_DIR)
 set figures [open $::env(FLOW_FIGURES) w]
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
 proc figure {name value} {
     puts $::figures "$name $value"
@@ -19,21 +20,6 @@ read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 foreach corner {slow fast typical} {
     read_spef -corner $corner $results/6_final.spef
-}
-
-# Return the worst slack of the paths found, in ns
-proc worst_slack {paths} {
-    if {[llength $paths] == 0} {
-        error "no timing paths found"
-    }
-    set worst {}
-    foreach path $paths {
-        set slack [expr {[$path slack] * 1e9}]
-        if {$worst eq {} || $slack < $worst} {
-            set worst $slack
-        }
-    }
-    return $worst
 }
 
 # Take setup and hold over both corners and every path group
@@ -53,11 +39,7 @@ set paths [find_timing_paths -from [get_clocks READY] -to $trial_ports -path_del
 if {[llength $paths] != 10} {
     error "found [llength $paths] READY paths to the trial code, expected 10"
 }
-set delay 0
-foreach path $paths {
-    set delay [expr {max($delay, [$path data_arrival_time] * 1e9)}]
-}
-figure ready_to_code_ns [format %.3f $delay]
+figure ready_to_code_ns [format %.3f [latest_arrival $paths]]
 
 # Check the capture against the loop's clear at the fast corner
 # The slack of the hold check at the output register, on paths from TRACK through the loop's clear to Q.

@@ -11,6 +11,7 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
 }
 set lib_dir $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 set log $build/flow.log
+source $root/flow/figures.tcl
 
 proc fail {message} {
     puts "flow: FAILED: $message"
@@ -103,10 +104,10 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 set channel [open $reports/5_2_route.json r]
-set route [read $channel]
+set metrics [read $channel]
 close $channel
-if {![regexp {"detailedroute__route__drc_errors":\s*(\d+)} $route -> violations]} {
-    fail "no violation count in $reports/5_2_route.json"
+if {[catch {route_violations $metrics} violations]} {
+    fail "$reports/5_2_route.json: $violations"
 }
 dict set figures violations $violations
 puts "flow: run time [expr {[clock seconds] - $started}] s"
