@@ -62,6 +62,7 @@ read_vcd -scope workload_tb/dut $::env(FLOW_VCD)
 report_activity_annotation
 report_power -scene typical
 set power [sta::design_power [sta::find_scene typical]]
+# Four 1 us conversions, CLK at 1 MHz, ten READY pulses each with DOUT from a fixed LFSR, at 1.8 V and 25 C
 figure power_uw [format %.3f [expr {[lindex $power 3] * 1e6}]]
 
 close $figures
