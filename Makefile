@@ -51,7 +51,7 @@ check: test layout
 	    signoff run $$config || exit 1; \
 	done
 
-.PHONY: crossings offset-shares halfstep
+.PHONY: crossings offset-shares halfstep mismatch plots
 
 # Run each block's shortest bench at the crossings of the specification's ranges, outside CI
 # CROSSINGS_FLAGS=--schematic runs the schematic array in place of the extracted one, and CROSSINGS_OUT names
@@ -70,3 +70,11 @@ offset-shares:
 .PHONY: clean
 clean:
 	rm -rf build
+
+# Spread the bit weights by the kit's MIM mismatch, outside CI
+mismatch:
+	tclsh scripts/cap_mismatch.tcl --trials 20000
+
+# Draw the datasheet's plots from the last sign-off run
+plots:
+	tclsh scripts/plots.tcl

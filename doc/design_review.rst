@@ -37,8 +37,9 @@ Findings of the first review
        as valid.
      - serious
      - RST_N resets the loop and the output register, and VALID is DONE taken at the clock edge.
-     - transfer bench counts ``invalid_codes``. The Icarus reset test and the loop bench case without
-       READY are not built yet (pending rows ``reset`` and ``loop``).
+     - transfer bench counts ``invalid_codes``, the reset bench (Icarus) counts unknown outputs after
+       reset at power-up and in a conversion, and the loop bench checks that a loop without READY ends
+       with DONE and VALID low.
    * - R4
      - Offset bisections on the whole converter cost 60 to 110 core-minutes.
      - serious
@@ -49,7 +50,8 @@ Findings of the first review
      - The SNDR budget was worked at 0 dBFS.
      - minor
      - Budget redone at -0.5 dBFS.
-     - model bench, not built yet (pending rows ``sndr`` and ``dnl``).
+     - model bench at every corner, which also splits the SNDR into its terms (datasheet, Noise and
+       linearity budget).
    * - R6
      - A pfet_01v8_lvt input pair cannot reach the offset limit.
      - serious
@@ -73,7 +75,9 @@ Findings of the first review
      - Planted faults were aimed at checks that could not see them.
      - serious
      - Each fault is aimed at a row that runs at every corner where it is planted.
-     - the start-up fault fails the startup row. The other three faults are not built yet (pending).
+     - each fault's entry: the start-up device gate fails the startup row, the LSB wire beside the main
+       top plate fails split_dac's dnl row, the driver slip fails the model's SNDR row and the wrong-bit
+       loop fails the loop row, at every corner where the row runs.
 
 Cases of the second review
 --------------------------
@@ -98,8 +102,8 @@ Cases of the second review
      - serious
      - TRACK, the loop reset, rises about 4 ns after the buffered clock through an RC delay, and the
        drivers are tristated by EN, which falls directly from the clock.
-     - transfer bench (codes read from the output register). The flow's minimum-delay check is not built
-       yet (pending row ``hold_slack``).
+     - transfer bench (codes read from the output register), and the flow times TRACK's clear through the
+       loop against the register's capture at the fast corner (3.845 ns of slack, routed).
    * - C3
      - The settling replica copies the ground switch, while the weaker PMOS switch to VREF does not track.
      - serious
@@ -113,8 +117,8 @@ Cases of the second review
      - serious
      - The logic's bridges and buffers give about 3 ns from READY to the trial code in ngspice, inside the
        settling delay of the RC timer.
-     - transfer and timing benches. The 3 ns constraint in the flow is not built yet (pending row
-       ``setup_slack``).
+     - transfer and timing benches, and the flow bounds READY to the trial code at 3 ns at the slow
+       corner (2.705 ns, routed).
 
 Cases of the review of the first converter
 ------------------------------------------
@@ -174,3 +178,39 @@ Cases of the review of the first converter
        range.
      - sampler bench at every corner, tracking a near-Nyquist sine through the clock generator's phases,
        with project goals on the held error (0.25 LSB), the device voltages and the phase order.
+
+Cases of the review of the drawn-array and model work
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A polynomial of the input alone, fitted on a coherent record, averages the sampler's dynamic error
+       x - tau(x) dx/dt to nothing.
+     - serious
+     - The model holds each pin late by tau(v) times its slope, with tau(v) from a copy of the MSB input
+       switch swept over 0 to 1.2 V in .ac, its gate lifted by the boost that the sampler gives in the
+       same run.
+     - model bench at every corner; tests/test_model.tcl recovers a known HD3 within 1 dB.
+   * - D2
+     - The planned model-figure fault, a preamplifier tail at a tenth of its width, is below the least
+       device width and leaves the model near 58 dB.
+     - serious
+     - No slip in the preamplifier or bias fails the SNDR row by 2 dB, because the model needs about 1 mV
+       of comparator noise for that (design notes, Model). The fault is a driver slip that floats bit 4
+       while tracking, which the model bench reads into the weights.
+     - the fault's entry against the model's SNDR row at every corner.
+   * - D5
+     - READY timed as a 100 MHz clock would also set its switching rate for power, about ten times high.
+     - minor
+     - The flow times READY at 100 MHz and takes power from a VCD of four conversions at 1 MHz with ten
+       READY pulses each.
+     - flow bench, 25.0 uW (186 uW with a free-running READY).
+

@@ -78,43 +78,23 @@ while {[llength $arguments] > 0} {
     }
 }
 
-# Read one 'bit step_mv' pair a line, each bit once, by the rules of the weights post script
-proc read_steps {path} {
-    global number
+# Read the steps file by the rules of the weights post script, in bit order
+source [file join [file dirname [file normalize [info script]]] linearity.tcl]
+proc read_ordered_steps {path} {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
     puts "cap_mismatch: reading $path"
-    set steps [dict create]
-    foreach {line_number text} [data_lines $path] {
-        set fields [regexp -all -inline {\S+} $text]
-        if {[llength $fields] != 2} {
-            fail "$path:$line_number: expected 'bit step_mv', got '$text'"
-        }
-        lassign $fields bit step
-        if {![regexp {^[0-9]$} $bit] || ![regexp $number $step]} {
-            fail "$path:$line_number: expected a bit from 0 to 9 and a step in mV, got '$text'"
-        }
-        if {[dict exists $steps $bit]} {
-            fail "$path:$line_number: bit $bit appears twice"
-        }
-        if {$step <= 0} {
-            fail "$path:$line_number: the step of bit $bit is not positive ($step mV)"
-        }
-        dict set steps $bit [expr {double($step)}]
-    }
+    set steps [read_steps $path]
     set ordered {}
     for {set bit 0} {$bit < 10} {incr bit} {
-        if {![dict exists $steps $bit]} {
-            fail "$path holds no step for bit $bit"
-        }
         lappend ordered [dict get $steps $bit]
     }
     return $ordered
 }
 
 if {$steps_path ne ""} {
-    set systematic [read_steps $steps_path]
+    set systematic [read_ordered_steps $steps_path]
 }
 
 # Derive the sigmas from the areas

@@ -6,36 +6,11 @@ source [file join [file dirname [file normalize [info script]]] post.tcl]
 # Pick the steps file
 set path [input_file steps.txt]
 
-# Bounded digits keep every accepted number finite
-set number {^[-+]?([0-9]{1,15}(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]{1,2})?$}
-
 # Read one 'bit step_mv' pair a line, each bit once
-set steps [dict create]
-foreach {line_number text} [data_lines $path] {
-    set fields [regexp -all -inline {\S+} $text]
-    if {[llength $fields] != 2} {
-        fail "$path:$line_number: expected 'bit step_mv', got '$text'"
-    }
-    lassign $fields bit step
-    if {![regexp {^[0-9]$} $bit] || ![regexp $number $step]} {
-        fail "$path:$line_number: expected a bit from 0 to 9 and a step in mV, got '$text'"
-    }
-    if {[dict exists $steps $bit]} {
-        fail "$path:$line_number: bit $bit appears twice"
-    }
-    if {$step <= 0} {
-        fail "$path:$line_number: the step of bit $bit is not positive ($step mV)"
-    }
-    dict set steps $bit [expr {double($step)}]
-}
-for {set bit 0} {$bit < 10} {incr bit} {
-    if {![dict exists $steps $bit]} {
-        fail "$path holds no step for bit $bit"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] linearity.tcl]
+set steps [read_steps $path]
 
 # Take the LSB from the endpoints, full scale over 1023 codes
-source [file join [file dirname [file normalize [info script]]] linearity.tcl]
 lassign [code_linearity $steps] lsb rows
 puts [format "lsb_mv = %.6f" $lsb]
 for {set bit 9} {$bit >= 0} {incr bit -1} {

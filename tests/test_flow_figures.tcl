@@ -4,16 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases flow]
 set failures 0
 source [file join $root flow figures.tcl]
-
-proc report {name passed detail} {
-    global failures
-    if {$passed} {
-        puts "  ok    $name"
-    } else {
-        incr failures
-        puts "  FAIL  $name: $detail"
-    }
-}
+source [file join $root tests harness.tcl]
 
 # Make a stand-in for an OpenSTA path end with a slack and an arrival in seconds
 set paths 0

@@ -31,44 +31,52 @@ their own timing.
 
 ## Results
 
-Every figure below is from `signoff run` in `.ci/run` on a clean clone (commit 6f57f5d), with transistors at
-the corner named and the split array drawn and extracted, unless the row says otherwise. The real-number
-model is not written yet.
+Every figure below is from `signoff run` in `.ci/run` on a clean clone, on transistors with the split array
+drawn and extracted, unless its row says otherwise. "Model" rows come from the real-number model
+(`model/kei_split_model.sv`), whose parameters the model bench simulates at the same corner. The datasheet
+(`doc/datasheet.md`) argues each choice and gives the budgets behind these figures.
 
-| Figure | Limit | Result | Bench, corner |
+| Figure | Limit | Result | Bench, corner, view |
 |---|---|---|---|
-| Transfer, 16 levels over plus and minus 1.1 V, endpoint fit | at most 2 LSB | 0.8 LSB at each corner | transfer, all five corners |
-| Code at 0 V differential, unfitted | 512 | 512 at each corner | transfer, all five corners |
-| Comparator input-referred noise | at most 0.35 mV rms | 0.191 (ff_cold) to 0.253 (ff_hot) mV | noise, all five corners |
-| Converter offset, 30 fixed-seed samples | sigma at most 3.5 mV | 2.62 mV | offset, tt |
-| Hold edge to the tenth decision | at most 450 ns | 261.5 (ss_cold), 282.7 (ss_hot) ns | timing |
-| Shortest READY period | at least 10 ns | 24.88 (ss_cold), 27.15 (ss_hot) ns; 12.39 (ff_cold) ns from `make crossings` | timing |
-| Analog and driver supply current at 1 MS/s | at most 100 uA | 60.1 uA | power, tt |
-| Idle current, clock stopped high | | 48.1 uA | power, tt |
-| Reference current | | 11.3 uA | power, tt |
-| Start-up, supply ramp to bias within 5 % | at most 10 us | within the 10 us ramp | startup, all five corners |
-| Systematic DNL from the extracted bit weights | at most 0.6 LSB | 0.17 (tt) to 0.27 (ss_hot) LSB; 5.96 to 7.57 LSB with the planted layout fault | weights (split_dac), all five corners |
+| Transfer, 16 levels over plus and minus 1.1 V, after an endpoint fit | at most 2 LSB | 0.8 LSB at each corner | transfer, five corners, transistors, extracted |
+| Code at 0 V differential, unfitted | | 512 at each corner | transfer, five corners, transistors, extracted |
+| Model against transistors at the 16 levels | at most 1 LSB | 0 (ss_cold, ff_hot) to 1 (tt, ss_hot, ff_cold) code | transfer, five corners, model and transistors, extracted |
+| SNDR, -0.5 dBFS at 497.8 kHz, 1 MS/s, 4096 points | at least 58 dB (60 dB stretch) | 60.32 (ff_hot) to 60.79 (ss_cold) dB | model, five corners, extracted weights |
+| SFDR, same record | | 77.1 (ss_hot) to 84.5 (ss_cold) dB | model, five corners |
+| Systematic DNL | at most 0.6 LSB | 0.15 (tt) to 0.26 (ss_cold, ss_hot) LSB | model, five corners, extracted weights |
+| INL | at most 1 LSB (stretch) | 0.09 (tt) to 0.20 (ss_hot) LSB | model, five corners, extracted weights |
+| Comparator input-referred noise, estimate from .noise | at most 0.35 mV rms | 0.191 (ff_cold) to 0.253 (ff_hot) mV | noise, five corners, transistors |
+| Converter offset, 30 fixed-seed mismatch samples | sigma at most 3.5 mV | 2.62 mV | offset, tt, transistors, extracted |
+| Hold edge to the tenth decision | at most 450 ns | 261.5 (ss_cold), 282.7 (ss_hot) ns | timing, slow corners, transistors, extracted |
+| Shortest READY period | at least 10 ns | 24.88 (ss_cold), 27.15 (ss_hot) ns; 12.39 ns at ff_cold | timing; ff_cold from `make crossings`, extracted |
+| Analog and driver supply current at 1 MS/s | at most 100 uA | 60.1 uA | power, tt, transistors, extracted |
+| Start-up, supply ramp to bias within 5 % | at most 10 us | within the 10 us ramp | startup, five corners, transistors |
+| Loop codes against the model | 0 mismatches, 1024 codes | 0 mismatches, 1024 codes | loop, Icarus, model comparator |
+| Outputs unknown after reset | 0 | 0 | reset, Icarus |
+| Setup and hold slack at slow and fast corners, 5 % derate | at least 0 ns | 0.194 ns, 0.237 ns | flow, routed, OpenROAD |
+| Detailed-route violations | 0 | 0 | flow, routed |
+| READY to the trial code, slow corner | at most 3 ns | 2.705 ns | flow, routed |
+| Logic power at 1 MS/s (READY ten times a conversion) | | 25.0 uW | flow, routed, tt Liberty, VCD of four conversions |
 
-The project's own goals on the parts that act in time are judged in the same run:
+The figures that the specification leaves to the project are judged in the same run:
 
 | Figure | Goal | Result | Bench |
 |---|---|---|---|
 | Wrong latch decisions, overload case included | 0 | 0 at each corner | latch |
 | DOUT settled ahead of READY | at least 0.3 ns | 0.44 (ff_cold) to 1.07 (ss_cold) ns | latch |
 | Held error of a near-Nyquist sine after a constant-delay fit | at most 0.25 LSB | 0.047 (ss_hot) to 0.069 (ss_cold) LSB | sampler |
-| Largest voltage across a sampler device | at most 1.98 V | 1.64 (ss_hot) to 1.82 (tt) V; 2.004 (ff_cold), 2.005 (ff_hot) V, unmet | sampler |
-| Bootstrapped gates off before EN | at least 0.5 ns | 1.25 (ss_hot) to 2.81 (ss_cold) ns | sampler |
-| EN before the end of the input phase | at least 0 ns | 0.37 (ff_cold) to 1.12 (ss_cold) ns | sampler |
+| Largest voltage across a sampler device | at most 1.98 V | 1.64 to 1.82 V; 2.003 (ff_cold), 2.005 (ff_hot) V, unmet | sampler |
 | DAC residual at the latch clock | at most 0.1 LSB | 0.006 (ss_cold) to 0.017 (tt) LSB | timing |
 | Lowest bottom plate after the hold edge | at least -0.3 V | -0.168 V (ss_cold) | timing |
+| Capture of the code ahead of the loop's clear | at least 0 ns | 3.845 ns, fast corner | flow |
 
-The rows that are not met or not built yet are listed in `signoff/pending` with their reasons. Runs outside
-CI are named in the design notes: the crossings of the specification's ranges (`make crossings`), the
-half-step comparison (`make halfstep`) and the offset shares (`make offset-shares`). The sampler's device
-voltage misses its goal at every corner with a 1.98 V supply, and two crossings stay open: wrong latch
-decisions at slow process, -40 C and 1.98 V, and a top-plate leak that reads the dnl row at 0.78 LSB at fast
-process, 125 C and 1.62 V. The design review is kept in `doc/design_review.rst`, and each design failure met
-so far is in `doc/design_notes.md`.
+The rows that are not met are listed in `signoff/pending` with their reasons and best figures: the sampler's
+device voltage at fast process with a 1.98 V supply, and two crossings of the specification's ranges that the
+five corners leave out (wrong latch decisions at slow process, -40 C and 1.98 V, and a top-plate leak that
+reads the drawn array's DNL at 0.78 LSB at fast process, 125 C and 1.62 V). Runs outside CI are named in the
+design notes: the crossings (`make crossings`), the half-step comparison (`make halfstep`), the offset shares
+(`make offset-shares`) and the capacitor mismatch spread (`make mismatch`). The design review is kept in
+`doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.md`.
 
 ![Drawn split array](doc/split_dac_layout.png)
 
@@ -98,11 +106,13 @@ decoupling capacitor through a 300 kOhm divider.
 | ip/sampler.sp | the bootstrapped gate drive of the input switches |
 | layout/split_dac.tcl | Magic script that draws the split array and its switches (`make layout`) |
 | rtl/ | the SAR loop and its output register in SystemVerilog, and the d_cosim wrapper |
-| bench/ | ngspice testbenches: one for each row of the specification on transistors, and the latch, sampler, timing and weights benches |
-| scripts/ | netlist generators, the post scripts of the transfer, sampler and weights benches, and the runs outside CI |
+| model/ | the real-number model of the converter in SystemVerilog, not for synthesis |
+| flow/ | the stock OpenROAD flow of the loop and its output register: `config.mk`, `constraint.sdc` and `run.tcl` |
+| bench/ | ngspice testbenches: one for each row of the specification on transistors, the latch, sampler, timing and weights benches, the model's block runs (`model_array.sp`, `model_comparator.sp`), and the SystemVerilog benches of the model, the loop and the reset |
+| scripts/ | netlist generators, the command benches (`model_bench.tcl`, `transfer_bench.tcl`, `loop_bench.tcl`, `reset_bench.tcl`), the measurements (endpoint fit, spectrum, DNL and INL, sampler fit, capacitor mismatch), the datasheet plots and the runs outside CI |
 | tests/ | tests of the loop, the co-simulation and the post scripts, and the planted faults |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
-| doc/ | the design review, the design notes and the layout picture with its script |
+| doc/ | the datasheet with its plots, the design review, the design notes and the layout picture with its script |
 
 The GDS and the Magic views are built by `make layout` and are never committed.
 
@@ -113,15 +123,18 @@ The GDS and the Magic views are built by `make layout` and are never committed.
 | `make crossings` | the shortest bench of each block at the two crossings of the specification's ranges, and timing at tt, ff_cold and ff_hot (`CROSSINGS_FLAGS=--schematic` for the schematic array) |
 | `make halfstep` | transfer and timing at tt and ss_hot with the benches' step and with half of it, and the code differences |
 | `make offset-shares` | the offset bench with only the preamplifier pair, its loads or the latch mismatched |
+| `make mismatch` | the DNL and INL spread that the kit's MIM mismatch adds, 20000 fixed-seed trials |
+| `make plots` | the datasheet's plots from the last `signoff run` (needs gnuplot, Debian package gnuplot-nox) |
 
 ## Set-up and tests
 
 The project needs ngspice 45 with Verilator for d_cosim (`vlnggen`), Icarus Verilog, tclsh, make, g++, Magic,
-Netgen, KLayout and the sky130A kit under `PDK_ROOT`. It also needs `signoff`, the sign-off command of this project's machines,
+Netgen, KLayout, OpenROAD with Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, and the sky130A kit under
+`PDK_ROOT`. It also needs `signoff`, the sign-off command of this project's machines,
 which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Convert the 16 levels at typical, with the array drawn and extracted:
+Convert the 16 levels at typical on transistors and on the model, with the array drawn and extracted:
 
     make transfer
 

@@ -248,8 +248,62 @@ all-zero state is idle with DONE low.
 zero left the outputs unknown in Icarus. The loop testbench drops RST_N after time zero, and the converter
 benches hold RST_N low until 1.5 us and release it through 1 kOhm.
 
+**The loop's flow needed a longer DOUT hold and a delayed READY.** In the stock flow (flow/run.tcl) DOUT was
+first held only until the latch reset, 0.22 ns (ff_cold) to 0.66 ns (ss_hot) after READY in a scratch
+transient of the clock generator. No register closes hold in that window at the slow corner with a 5 % derate.
+The latch's set-reset stage keeps DOUT through the reset until the next decision, which comes at least 10 ns
+after READY and leads the next READY by at most 1.07 ns (latch bench), so the constraint now holds DOUT for
+8.9 ns. With DOUT only 0.3 ns ahead of READY, its capture then missed setup at the slow corner by 0.41 ns. A
+delay cell (clkdlybuf4s50_2, about 1 ns slow) ahead of the READY tree moves the capture later, paid for out
+of the 3 ns from READY to the trial code, which reads 2.705 ns at the slow corner. TRACK's earliest rise, 3.7
+ns after the buffered clock (3.79 ns at ff_hot in the same scratch runs), bounds the clear against the output
+register's capture, whose hold slack reads 3.845 ns at the fast corner. The flow excludes the preset
+flip-flops (1.2 ns from clock to Q), so the MSB of the trial code is stored inverted.
+
 **Icarus and $isunknown.** Icarus 13 reports a concatenation as unknown under $isunknown. The loop testbench
 gathers the outputs into one vector before it checks them.
+
+## Model
+
+The model bench (`model`) simulates, at each corner, the array with its drivers, sampler, clock generator and
+the preamplifier on its top plates (bench/model_array.sp), the preamplifier's .noise (bench/noise.sp) and the
+comparator's offset (bench/model_comparator.sp), writes the model's parameters and converts a 4096-point sine
+on the model. Each sample of the array run is held at the code whose lower edge it sits on, so the residue
+stays within a few LSB, where the preamplifier's input capacitance does not change.
+
+**The LSB bits were set while tracking.** The first array run set each sample's trial code during tracking,
+when the MSB drivers are off. The LSB array's drivers drive their trial state while tracking, and the node
+reset took the bit in, so bits 0 to 4 read steps near zero and the weights gave 2.06 LSB of DNL (model, tt,
+extracted). The bits now change 15 ns after the hold edge.
+
+**A sample at the rail read off its line.** With VINP at 0 V (-1.2 V differential), the residue read 0.47 mV
+above the line through the samples 2.3 mV and 18.75 mV above it, and the gain between the first two read
+1.040 against 0.810 between the other two (model, tt, extracted). The samples now stay within plus and minus
+0.6 V: bits 0 to 8 are read from code 512 at 0 V, bit 9 from the pair at -0.6 V and +0.6 V.
+
+**The first sample came from the operating point.** A bottom plate that floats at the operating point (the
+planted driver fault below) moved the first sample and the gain read 0.33, so the bench stopped. The run now
+converts once before its first sample, so every sample starts as a conversion leaves the array.
+
+**Time step.** The array run at tt read every residue within 8.7 uV of itself with half its 1 ns step
+(0.005 LSB at the top plates) and tau within 0.03 %, with 31 s and 60 s of ngspice time (model_array, tt,
+extracted, commit 474e918).
+
+**Agreement.** Model and transistors read at most one code apart at tt, ss_hot and ff_cold (transfer, extracted,
+`signoff sim` at commit 474e918). At tt the two levels that differ are +0.0733 V (543 on transistors, 544 on
+the model) and -0.22 V (419, 418), the level that also moves by one code with half the time step on
+transistors. The transistors' codes follow the ideal quantiser, so the 0.8 LSB after the endpoint fit is the
+rounding of the 16 levels, which step 62.6 codes, and not a bow of the transfer.
+
+**Faults that did not move the SNDR.** The model's SNDR falls below 56 dB only when the comparator noise
+reaches about 1 mV at the top plates, because noise drawn at each decision costs less than the same noise at
+the input. Slips in the preamplifier and bias read, in the noise bench at ff_cold: the tail at one finger
+0.725 mV (gain 1.45), at two fingers 0.434 mV, the pair at a tenth of its width 0.384 mV, the bias resistor
+two, four and ten times long 0.303, 0.514 and 0.633 mV (the start-up leg holds the core at 5.8 uA). A load
+resistor a tenth as long, or ten times as wide, leaves a gain near 1 whose Cgd feedthrough never falls to the
+-3 dB point, and the noise bench prints no figure. None of these fails the SNDR row by 2 dB. The planted
+fault is therefore a driver slip that reaches the weights: bit 4 gated by EN like the MSB bits, so that it
+floats while tracking (model, ff_cold: SNDR 37.3 dB, DNL 32.2 LSB).
 
 ## Time step
 
