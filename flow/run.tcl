@@ -58,6 +58,8 @@ puts "flow: kei_split_digital on sky130hd in $build, log in $log"
 set started [clock seconds]
 
 # Take the block to GDS, one stage at a time
+# Yosys's abc can hang where TERM is unset and TMPDIR is long, as in CI, so its temporary files go to /tmp.
+set env(TMPDIR) /tmp
 set make [list make -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$build NUM_CORES=2]
 foreach stage {synth floorplan place cts route finish} {
     run $stage {*}$make $stage
