@@ -204,8 +204,8 @@ Cases of the review of the drawn-array and model work
        device width and leaves the model near 58 dB.
      - serious
      - No slip in the preamplifier or bias fails the SNDR row by 2 dB, because the model needs about 1 mV
-       of comparator noise for that (design notes, Model). The fault is a driver slip that floats bit 4
-       while tracking, which the model bench reads into the weights.
+       of comparator noise for that (design notes, Model). The fault is a driver slip that leaves the N
+       side of bit 6 on the trial inputs of bit 5, which the model bench reads into the weights.
      - the fault's entry against the model's SNDR row at every corner.
    * - D5
      - READY timed as a 100 MHz clock would also set its switching rate for power, about ten times high.

@@ -301,9 +301,18 @@ the input. Slips in the preamplifier and bias read, in the noise bench at ff_col
 0.725 mV (gain 1.45), at two fingers 0.434 mV, the pair at a tenth of its width 0.384 mV, the bias resistor
 two, four and ten times long 0.303, 0.514 and 0.633 mV (the start-up leg holds the core at 5.8 uA). A load
 resistor a tenth as long, or ten times as wide, leaves a gain near 1 whose Cgd feedthrough never falls to the
--3 dB point, and the noise bench prints no figure. None of these fails the SNDR row by 2 dB. The planted
-fault is therefore a driver slip that reaches the weights: bit 4 gated by EN like the MSB bits, so that it
-floats while tracking (model, ff_cold: SNDR 37.3 dB, DNL 32.2 LSB).
+-3 dB point, and the noise bench prints no figure. None of these fails the SNDR row by 2 dB, so the planted
+fault is a driver slip that reaches the weights.
+
+**The first driver fault was not caught at ff_hot.** The first slip gated bit 4 by EN like the MSB bits, so
+that it floats while tracking (model, ff_cold: SNDR 37.3 dB, DNL 32.2 LSB). In CI at commit fc48e83 its
+floating plate moved with the history of the run at the hot corners: the two samples at code 512 read 11.4
+and 20.4 mV against 1.4 and 16.1 mV without the fault, the gain read 0.48, and the model bench stopped at
+ff_hot, so the row was not measured there and the fault entry failed. The two samples at code 768 also read
+1.7 mV apart, where the design repeats within 1 uV. The fault is now a hand edit of the generated driver
+netlist that leaves the N side of bit 6 on the trial inputs of bit 5. Every plate stays driven, and the
+model reads 27.6 dB at every corner (27.581 to 27.616 dB, DNL 64.3 to 64.6 LSB, `signoff sim` of the
+patched copy).
 
 ## Time step
 
