@@ -74,7 +74,7 @@ proc gnuplot {script} {
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 set work [file join $root build plots]
 file mkdir $work $output
-set terminal "set terminal pngcairo size 640,400 font 'sans,10'"
+set terminal "set terminal pngcairo noenhanced size 640,400 font 'sans,10'"
 
 # Find the worst corner of the model's SNDR and DNL
 set worst_sndr ""
@@ -106,7 +106,7 @@ set xlabel 'Frequency (kHz)'
 set ylabel 'Level (dBFS)'
 set yrange \[-140:5\]
 set grid
-plot '[file join $work spectrum.dat]' using 1:2 with impulses lc rgb '#1f4e79' notitle"
+plot '[file join $work spectrum.dat]' using 1:2 with lines lc rgb '#1f4e79' notitle"
 
 # Plot DNL and INL from the weights at the corner with the largest DNL
 lassign $worst_dnl corner dnl

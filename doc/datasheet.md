@@ -172,8 +172,11 @@ bridge of both sides independently, holds the LSB node's parasitic at its extrac
 bit weights through the split array's charge equations. Over 20000 trials around ideal weights, the DNL at
 the MSB transition has a sigma of 0.142 LSB (0.145 LSB analytically). The worst DNL over all codes has a
 median of 0.14 LSB and a 95th percentile of 0.29 LSB, and the worst INL a median of 0.10 LSB and a 95th
-percentile of 0.18 LSB. Added to the drawn array's 0.26 LSB at its worst corner, a 95th-percentile part stays
-within the 0.6 LSB limit.
+percentile of 0.18 LSB. Around the extracted weights that the model bench measured (`make mismatch` with
+`--steps` on the model's steps.txt of the CI run), the worst DNL has a median of 0.18 LSB and a 95th
+percentile of 0.39 LSB at tt, and 0.29 and 0.49 LSB at ss_cold, the corner with the largest systematic DNL.
+The worst INL's 95th percentile is 0.23 LSB at tt and 0.28 LSB at ss_cold. A 95th-percentile part therefore
+stays within the 0.6 LSB limit at every corner.
 
 ## Conversions that miss the tenth decision
 
@@ -188,8 +191,9 @@ VALID low marks only conversions without bias.
 
 ## Plots
 
-The plots are drawn by `make plots` (scripts/plots.tcl with gnuplot) from the sign-off run named in the
-README.
+The plots are drawn by `make plots` (scripts/plots.tcl with gnuplot) from a sign-off run. Those below come
+from the CI run of commit fc48e83, whose circuits, benches and figures are those of this release; only its
+planted model fault was replaced after it.
 
 ![Model spectrum at the worst corner](model_spectrum.png)
 
