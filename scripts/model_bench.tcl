@@ -3,7 +3,6 @@
 set started [clock seconds]
 set here [file dirname [file normalize [info script]]]
 source [file join $here model_blocks.tcl]
-source [file join $here model.tcl]
 
 # Run a project script on a file and return its figure lines
 proc figures {script path names} {
@@ -21,7 +20,7 @@ proc figures {script path names} {
 }
 
 # Simulate the blocks at this corner
-lassign [blocks::run] params steps
+lassign [blocks::run] params steps values
 
 # Convert the coherent sine, noise on with a fixed seed
 puts "model bench: converting 4096 points of a -0.5 dBFS sine at 2039/4096 of 1 MS/s"
@@ -36,15 +35,9 @@ foreach line [figures spectrum.tcl $codes {sndr_db sfdr_db hd3_dbc enob_bits}] {
 foreach line [figures weights.tcl $steps {dnl_lsb inl_lsb}] {
     puts $line
 }
+
 # Split the SNDR into its terms: each term alone on an ideal converter of the same gain, with its noise
 # power taken as the excess over the quantisation alone
-set values [dict create]
-foreach line [split [read [set channel [open $params r]]] "\n"] {
-    if {[regexp {^\s*([a-z_0-9]+)\s+(\S+)\s*$} $line -> name value]} {
-        dict set values $name $value
-    }
-}
-close $channel
 set ideal $values
 set unit [expr {[dict get $values gain] * 2.0 * [dict get $values vref] / 1024.0}]
 for {set bit 0} {$bit < 10} {incr bit} {

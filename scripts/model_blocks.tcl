@@ -4,6 +4,7 @@ namespace eval blocks {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable number {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
+source [file join $blocks::root scripts model.tcl]
 
 proc blocks::fail {message} {
     puts stderr "model blocks: $message"
@@ -50,12 +51,18 @@ proc blocks::deck {name directory header netlist} {
     return $path
 }
 
-# Run one deck in batch mode and return its log
-proc blocks::simulate {deck} {
+# Start one deck in batch mode, in the background
+proc blocks::start {deck} {
     set directory [file dirname $deck]
     set log [file rootname $deck].log
     puts "model blocks: simulating [file tail $deck]"
-    set status [catch {exec sh -c "cd \"$directory\" && ngspice -b \"$deck\" > \"$log\" 2>&1"} message]
+    return [open |[list sh -c "cd \"$directory\" && exec ngspice -b \"$deck\" > \"$log\" 2>&1"] r]
+}
+
+# Wait for a deck started by blocks::start and return its log
+proc blocks::finish {deck run} {
+    set log [file rootname $deck].log
+    set status [catch {close $run} message]
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -66,6 +73,11 @@ proc blocks::simulate {deck} {
         fail "ngspice reported an error on [file tail $deck] (see $log): $line"
     }
     return $text
+}
+
+# Run one deck in batch mode and return its log
+proc blocks::simulate {deck} {
+    return [finish $deck [start $deck]]
 }
 
 # Pick one 'name = number' line from a log
@@ -226,24 +238,19 @@ proc blocks::run {} {
     set array [parameters $directory $header $netlist $env(SIGNOFF_TEMP)]
     lassign [comparator $directory $header $netlist] noise offset
 
-    set path [file join $directory params.txt]
-    set channel [open $path w]
-    puts $channel "# kei-split model parameters at $env(SIGNOFF_CORNER), from this run's block simulations"
-    puts $channel "vref $env(SIGNOFF_VREF)"
-    puts $channel "input_cm 0.6"
-    puts $channel [format "gain %.9g" [dict get $array gain]]
-    puts $channel [format "top_zero %.9g" [dict get $array top_zero]]
+    set values [dict create vref $env(SIGNOFF_VREF) input_cm 0.6 gain [dict get $array gain] \
+        top_zero [dict get $array top_zero] cmp_offset $offset cmp_noise $noise ktc_noise [dict get $array ktc]]
     for {set bit 9} {$bit >= 0} {incr bit -1} {
-        puts $channel [format "step_%d %.9g" $bit [dict get $array steps $bit]]
+        dict set values step_$bit [dict get $array steps $bit]
     }
-    puts $channel [format "cmp_offset %.9g" $offset]
-    puts $channel [format "cmp_noise %.9g" $noise]
-    puts $channel [format "ktc_noise %.9g" [dict get $array ktc]]
     lassign [dict get $array tau] tau0 tau1 tau2
-    puts $channel [format "tau_0 %.9g" $tau0]
-    puts $channel [format "tau_1 %.9g" $tau1]
-    puts $channel [format "tau_2 %.9g" $tau2]
-    close $channel
+    dict set values tau_0 $tau0
+    dict set values tau_1 $tau1
+    dict set values tau_2 $tau2
+    set path [file join $directory params.txt]
+    if {[catch {model_write_params $path $values} message]} {
+        fail $message
+    }
 
     # Steps in mV for the DNL and INL
     set steps_path [file join $directory steps.txt]
@@ -258,5 +265,5 @@ proc blocks::run {} {
         [dict get $array gain] [expr {[dict get $array top_zero] * 1e3}] [expr {$offset * 1e6}] \
         [expr {$noise * 1e6}] [expr {[dict get $array ktc] * 1e6}]]
     puts [format "model blocks: tau(v) is %.4g + %.4g v + %.4g v^2 s" $tau0 $tau1 $tau2]
-    return [list $path $steps_path $array $noise $offset]
+    return [list $path $steps_path $values]
 }

@@ -3,7 +3,6 @@
 set started [clock seconds]
 set here [file dirname [file normalize [info script]]]
 source [file join $here model_blocks.tcl]
-source [file join $here model.tcl]
 
 # Inline a deck's includes: cells come from the corner's netlist, other project files are copied in
 # with $ROOT set, and each kit file is included once.
@@ -68,18 +67,10 @@ close $channel
 
 # Start the transistors, and run the model's blocks while they convert
 puts "transfer bench: converting the 16 levels on transistors"
-set transistors [open |[list sh -c "cd \"$directory\" && exec ngspice -b transfer.sp > transfer.log 2>&1"] r]
+set transistors [blocks::start $deck]
 lassign [blocks::run] params
 puts "transfer bench: waiting for the transistors"
-if {[catch {close $transistors} message]} {
-    blocks::fail "ngspice failed on transfer.sp (see [file join $directory transfer.log]): $message"
-}
-set channel [open [file join $directory transfer.log] r]
-set log [read $channel]
-close $channel
-if {[regexp -line {^(Error|ERROR)\b.*$} $log line]} {
-    blocks::fail "ngspice reported an error on transfer.sp: $line"
-}
+set log [blocks::finish $deck $transistors]
 foreach name {zero_code invalid_codes lsb_node_min_v lsb_node_max_v} {
     puts [format "%s = %s" $name [blocks::figure $log $name transfer.sp]]
 }
@@ -115,21 +106,17 @@ if {[catch {model_levels $params $directory [concat $levels 0.0] 0} model_codes]
 puts "transfer bench: model against transistors"
 puts "  vin_v      transistors  model  difference"
 set worst 0
+set channel [open [file join $directory agreement.txt] w]
+puts $channel "# vin_v transistor_code model_code"
 foreach vin $levels transistor $transistor_codes model [lrange $model_codes 0 15] {
     set difference [expr {$model - $transistor}]
     puts [format "  %+.6f  %11d  %5d  %+10d" $vin $transistor $model $difference]
+    puts $channel "$vin $transistor $model"
     if {abs($difference) > $worst} {
         set worst [expr {abs($difference)}]
     }
 }
-puts "agreement_lsb = $worst"
-
-# Keep both codes of each level for the datasheet
-set channel [open [file join $directory agreement.txt] w]
-puts $channel "# vin_v transistor_code model_code"
-foreach vin $levels transistor $transistor_codes model [lrange $model_codes 0 15] {
-    puts $channel "$vin $transistor $model"
-}
 close $channel
+puts "agreement_lsb = $worst"
 puts "model_zero_code = [lindex $model_codes 16]"
 puts "transfer bench: done in [expr {[clock seconds] - $started}] s"
