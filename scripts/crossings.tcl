@@ -4,11 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-# The two crossings that the ranges allow beyond the five corners
-set crossings {
-    ss_cold_hv {process "ss" vdd 1.98 temp -40 res "low" cap "low"}
-    ff_hot_lv  {process "ff" vdd 1.62 temp 125 res "high" cap "high"}
-}
+source [file join $root scripts corners.tcl]
 
 # Shortest bench of each block, by configuration, and the extra timing corners
 set runs {
@@ -25,24 +21,10 @@ file mkdir $out
 
 # Copy each configuration with the crossing corners added
 foreach config {kei_split split_dac} {
-    set source signoff/$config.toml
-    if {![file exists $source]} {
-        puts stderr "crossings: $source is missing"
+    if {[catch {corners::scratch_config signoff/$config.toml $out/$config.toml} message]} {
+        puts stderr "crossings: $message"
         exit 1
     }
-    set channel [open $source r]
-    set text [read $channel]
-    close $channel
-    foreach {name corner} $crossings {
-        append text "\n\[\[corner\]\]\nname = \"$name\"\n"
-        dict for {key value} $corner {
-            append text [expr {[string is double $value] ? "$key = $value\n" : "$key = \"$value\"\n"}]
-        }
-        append text "params = {vref = 1.2}\n"
-    }
-    set channel [open $out/$config.toml w]
-    puts -nonewline $channel $text
-    close $channel
     puts "crossings: wrote $out/$config.toml"
 }
 
@@ -52,7 +34,7 @@ set index 0
 set summary {}
 foreach {config benches corners} $runs {
     if {$corners eq "crossings"} {
-        set corners [dict keys $crossings]
+        set corners [corners::names]
     }
     incr index
     set folder $out/run$index
