@@ -1,6 +1,7 @@
 * kei-split supply current
 
 .include converter.inc
+.include clock17.inc
 
 * four levels across the range
 VINPS INPS 0 pwl(
@@ -18,7 +19,7 @@ save i(vsup) i(vsupd) i(vrefs)
 tran 1n 17.2u
 
 * average the supply currents over whole clock periods; the idle current is read while the clock
-* of converter.inc holds the converter tracking, before its first hold edge at 12.5 us
+* of clock17.inc holds the converter tracking, before its first hold edge at 12.5 us
 meas tran idle avg i(vsup) from=10u to=12u
 meas tran converting avg i(vsup) from=13u to=17u
 meas tran reference avg i(vrefs) from=13u to=17u

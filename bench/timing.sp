@@ -1,6 +1,7 @@
 * kei-split decision timing and DAC settling
 
 .include converter.inc
+.include clock17.inc
 
 * zero, both ends of the range, one LSB above and one LSB below zero, one level a conversion,
 * then the same five levels again for the settled pass

@@ -1,6 +1,7 @@
 * kei-split transfer, 16 levels and zero input
 
 .include converter.inc
+.include clock17.inc
 
 * differential input at 0.6 V common mode
 * Convert the levels in the order 0, 8, 1, 9, ... 7, 15 and then 0 V, so that every conversion follows a step
