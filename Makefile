@@ -59,7 +59,8 @@ check: test layout
 crossings: rtl layout
 	tclsh scripts/crossings.tcl
 
-# Run transfer and timing with half the time step beside the benches' own step, outside CI
+# Run transfer and timing at every corner and crossing with half the time step beside the benches' own step,
+# outside CI; HALFSTEP_BENCHES, HALFSTEP_CORNERS and HALFSTEP_JOBS narrow or widen the run
 halfstep: rtl layout
 	tclsh scripts/halfstep.tcl
 

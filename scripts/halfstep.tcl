@@ -3,30 +3,19 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root scripts corners.tcl]
 
 set benches [expr {[info exists env(HALFSTEP_BENCHES)] ? $env(HALFSTEP_BENCHES) : "transfer timing"}]
-set corners [expr {[info exists env(HALFSTEP_CORNERS)] ? $env(HALFSTEP_CORNERS) : "tt ss_hot"}]
+set corners [expr {[info exists env(HALFSTEP_CORNERS)] ? $env(HALFSTEP_CORNERS)
+    : [concat {tt ss_cold ss_hot ff_cold ff_hot} [corners::names]]}]
 set jobs [expr {[info exists env(HALFSTEP_JOBS)] ? $env(HALFSTEP_JOBS) : 4}]
-set out build/halfstep
+set out [file join $root build halfstep]
 file delete -force $out
-file mkdir $out/bench
+file mkdir $out
 
 proc fail {message} {
     puts stderr "halfstep: $message"
     exit 1
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # Halve a time written with an ngspice scale factor
@@ -37,19 +26,36 @@ proc halve {value} {
     return "[expr {$number / 2.0}]$unit"
 }
 
-# Copy the decks beside their include files, each chosen deck with every tran step and limit halved
-foreach path [glob bench/*] {
-    file copy $path $out/bench/
+# Copy the project into a tree of its own, with the built loop and layout
+# A command bench reads its deck from the project's root, so the half-step decks need a whole tree.
+set tree [file join $out tree]
+if {[catch {exec git -C $root ls-files} files]} {
+    fail "git ls-files failed: $files"
 }
-file link -symbolic $out/ip [file normalize ip]
+foreach path [split $files \n] {
+    if {![file exists $path]} {
+        continue
+    }
+    file mkdir [file join $tree [file dirname $path]]
+    file copy $path [file join $tree $path]
+}
+foreach built {build/rtl build/layout} {
+    if {![file isdirectory $built]} {
+        fail "$built is missing; run make rtl layout"
+    }
+    file mkdir [file join $tree build]
+    file copy $built [file join $tree $built]
+}
+
+# Halve every tran step and step limit of each chosen deck in the tree
 foreach bench $benches {
-    set deck $out/bench/$bench.sp
+    set deck [file join $tree bench $bench.sp]
     if {![file exists $deck]} {
         fail "bench/$bench.sp is missing"
     }
     set lines {}
     set count 0
-    foreach line [split [slurp $deck] \n] {
+    foreach line [split [corners::slurp $deck] \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $fields 0]] eq "tran"} {
             lset fields 1 [halve [lindex $fields 1]]
@@ -64,51 +70,62 @@ foreach bench $benches {
     if {$count == 0} {
         fail "bench/$bench.sp has no tran line"
     }
-    spit $deck [join $lines \n]
-    puts "halfstep: $deck has $count tran lines at half the step"
+    corners::spit $deck [join $lines \n]
+    puts "halfstep: bench/$bench.sp in the tree has $count tran lines at half the step"
 }
 
-# Point a copy of the configuration at the halved decks
-set config [slurp signoff/kei_split.toml]
-foreach bench $benches {
-    if {![regsub "deck = \"bench/$bench.sp\"" $config "deck = \"$out/bench/$bench.sp\"" config]} {
-        fail "signoff/kei_split.toml has no deck bench/$bench.sp"
-    }
+# Write the configuration with the crossings into both trees
+if {[catch {
+    corners::scratch_config signoff/kei_split.toml [file join $root build halfstep full.toml]
+    corners::scratch_config signoff/kei_split.toml [file join $tree build halfstep half.toml]
+} message]} {
+    fail $message
 }
-spit $out/kei_split.toml $config
 
-# Run both steps
-# signoff sim exits non-zero whenever a row is unmet or unmeasured (the model's agreement row is never
-# measured here), so a run is judged by the figures and level lists that it leaves, not by its status.
-foreach {name path} [list full signoff/kei_split.toml half $out/kei_split.toml] {
-    set command [list signoff sim $path {*}$benches --corner [join $corners ,] -j $jobs --out $out/$name]
-    puts "halfstep: [join $command]"
-    set status [catch {exec {*}$command 2>@1} output]
-    spit $out/$name.log $output
+# Run both steps side by side, each with half the jobs
+# signoff sim exits non-zero whenever a row is unmet or unmeasured, so a run is judged by the figures and
+# level lists that it leaves, not by its status.
+set each [expr {max(1, $jobs / 2)}]
+set runs {}
+foreach {name directory config} [list full $root build/halfstep/full.toml half $tree build/halfstep/half.toml] {
+    set command [list signoff sim $config {*}$benches --corner [join $corners ,] -j $each \
+        --out build/halfstep/$name]
+    puts "halfstep: ($name step, in [file tail $directory]) [join $command]"
+    set log [file join $out $name.log]
+    dict set runs $name [open |[list sh -c "cd \"$directory\" && exec [join $command] > \"$log\" 2>&1"] r]
+}
+set figures {}
+dict for {name channel} $runs {
+    set status [catch {close $channel}]
     puts "halfstep: the $name-step run exited with status $status"
-    set figures 0
-    foreach line [split $output \n] {
-        if {[regexp {^\S+ \S+: } $line]} {
-            puts "  $name: $line"
-            incr figures
+    set count 0
+    foreach line [split [corners::slurp [file join $out $name.log]] \n] {
+        if {![regexp {^(\S+) (\S+): (.*)$} $line -> bench corner rest]} {
+            continue
         }
+        foreach {match key value} [regexp -all -inline {([^\s=,]+)=([^\s,]+)} $rest] {
+            dict set figures $bench $corner $key $name $value
+        }
+        incr count
     }
-    if {$figures != [llength $benches] * [llength $corners]} {
-        fail "the $name-step run printed figures for $figures of [expr {[llength $benches] * [llength $corners]}] runs (see $out/$name.log)"
+    set expected [expr {[llength $benches] * [llength $corners]}]
+    if {$count != $expected} {
+        fail "the $name-step run printed figures for $count of $expected runs (see $out/$name.log)"
     }
 }
 
 # Compare the codes of the transfer bench level by level
-if {[lsearch -exact $benches transfer] >= 0} {
+set report {}
+if {"transfer" in $benches} {
     foreach corner $corners {
         set codes {}
-        foreach name {full half} {
-            set path $out/$name/spec/transfer/$corner/levels.txt
+        foreach {name base} [list full $root half $tree] {
+            set path [file join $base build halfstep $name spec transfer $corner levels.txt]
             if {![file exists $path]} {
                 fail "$path is missing"
             }
             set list {}
-            foreach line [split [slurp $path] \n] {
+            foreach line [split [corners::slurp $path] \n] {
                 if {[regexp {^\s*([-+0-9.eE]+)\s+([0-9]+)\s*$} $line -> vin code]} {
                     lappend list $code
                 }
@@ -126,8 +143,22 @@ if {[lsearch -exact $benches transfer] >= 0} {
             if {$difference > 0} { incr differ }
             if {$difference > $worst} { set worst $difference }
         }
-        puts "halfstep: transfer $corner: $differ of 16 codes differ, by $worst codes at the most"
-        puts "  full step: [join $full]"
-        puts "  half step: [join $half]"
+        lappend report "transfer $corner: $differ of 16 codes differ, by $worst codes at the most"
+        lappend report "  full step: [join $full]"
+        lappend report "  half step: [join $half]"
     }
 }
+
+# Print every figure at both steps
+dict for {bench byCorner} $figures {
+    dict for {corner byFigure} $byCorner {
+        dict for {key steps} $byFigure {
+            set full [expr {[dict exists $steps full] ? [dict get $steps full] : "none"}]
+            set half [expr {[dict exists $steps half] ? [dict get $steps half] : "none"}]
+            lappend report [format "%-9s %-14s %-24s full %-12s half %s" $bench $corner $key $full $half]
+        }
+    }
+}
+corners::spit [file join $out summary.txt] "[join $report \n]\n"
+puts [join $report \n]
+puts "halfstep: summary in $out/summary.txt"
