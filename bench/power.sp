@@ -11,7 +11,9 @@ VINNS INNS 0 pwl(
 + 0n 0.450000 14005n 0.450000 14025n 0.950000 15005n 0.950000
 + 15025n 0.150000 16005n 0.150000 16025n 0.650000)
 
-.options klu
+* Gear integration, because the trapezoidal rule rings on the floating top plates at the 1 ns step and
+* moved codes by up to 2.5 LSB between two runs of one deck
+.options klu method=gear
 
 .control
 set num_threads=1

@@ -21,6 +21,9 @@ COUTN OUTN 0 10f
 
 .nodeset v(NBIAS)=0.7
 
+* Gear integration, like every bench of the converter
+.options method=gear
+
 .control
 set num_threads=1
 let tramp = 10e-6

@@ -18,7 +18,9 @@ VINNS INNS 0 pwl(
 + 18025n 0.050000 19005n 0.050000 19025n 1.150000 20005n 1.150000
 + 20025n 0.598828 21005n 0.598828 21025n 0.601172)
 
-.options klu
+* Gear integration, because the trapezoidal rule rings on the floating top plates at the 1 ns step and
+* moved codes by up to 2.5 LSB between two runs of one deck
+.options klu method=gear
 
 .control
 set num_threads=1

@@ -27,7 +27,9 @@ VINNS INNS 0 pwl(
 + 25025n 0.123333 26005n 0.123333 26025n 0.636667 27005n 0.636667
 + 27025n 0.050000 28005n 0.050000 28025n 0.600000)
 
-.options klu
+* Gear integration, because the trapezoidal rule rings on the floating top plates at the 1 ns step and
+* moved codes by up to 2.5 LSB between two runs of one deck
+.options klu method=gear
 
 .control
 set num_threads=1
