@@ -54,8 +54,8 @@ check: test layout
 .PHONY: crossings offset-shares halfstep mismatch plots
 
 # Run each block's shortest bench at the crossings of the specification's ranges, outside CI
-# CROSSINGS_FLAGS=--schematic runs the schematic array in place of the extracted one, and CROSSINGS_OUT names
-# another run folder.
+# CROSSINGS_FLAGS=--schematic runs the schematic array in place of the extracted one, CROSSINGS_OUT names
+# another run folder, and CROSSINGS_BENCHES keeps only the benches that it names.
 crossings: rtl layout
 	tclsh scripts/crossings.tcl
 

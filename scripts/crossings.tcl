@@ -13,6 +13,8 @@ set runs {
     split_dac {weights} crossings
 }
 
+# CROSSINGS_BENCHES keeps only the benches that it names, for a rerun of some of them
+set only [expr {[info exists env(CROSSINGS_BENCHES)] ? $env(CROSSINGS_BENCHES) : ""}]
 set jobs [expr {[info exists env(CROSSINGS_JOBS)] ? $env(CROSSINGS_JOBS) : 4}]
 set flags [expr {[info exists env(CROSSINGS_FLAGS)] ? $env(CROSSINGS_FLAGS) : ""}]
 set out [expr {[info exists env(CROSSINGS_OUT)] ? $env(CROSSINGS_OUT) : "build/crossings"}]
@@ -35,6 +37,12 @@ set summary {}
 foreach {config benches corners} $runs {
     if {$corners eq "crossings"} {
         set corners [corners::names]
+    }
+    if {$only ne ""} {
+        set benches [lmap bench $benches {expr {$bench in $only ? $bench : [continue]}}]
+        if {[llength $benches] == 0} {
+            continue
+        }
     }
     incr index
     set folder $out/run$index
