@@ -34,6 +34,8 @@ proc corners::spit {path text} {
 }
 
 # Write a copy of a configuration with every crossing added as a corner, and any extra text after it
+# The runs outside CI share the cores with other work, so each long bench gets two hours of wall time
+# in place of its CI limit.
 proc corners::scratch_config {source target {extra ""}} {
     variable crossings
     variable root
@@ -41,7 +43,7 @@ proc corners::scratch_config {source target {extra ""}} {
     if {![file readable $path]} {
         error "$source is missing"
     }
-    set text [slurp $path]
+    set text [regsub -all -line {^minutes = [0-9]+$} [slurp $path] {minutes = 120}]
     dict for {name corner} $crossings {
         append text "\n\[\[corner\]\]\nname = \"$name\"\n"
         dict for {key value} $corner {
