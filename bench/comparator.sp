@@ -240,8 +240,9 @@ XGATE DOUT VDDD 0 0 VDDD VDDD GATE sky130_fd_sc_hd__nand2_1
 * drivers' gates on EN
 CLEN EN 0 30f
 
-* Gear integration, because the trapezoidal rule rings on the floating top plates
-.options klu method=gear
+* Integrate with Gear, because the trapezoidal rule rings on the floating top plates. Tighten reltol too,
+* because at its default of 1e-3 the quarter-LSB residue on the plates moved by 0.1 mV with the step.
+.options klu method=gear reltol=1e-4
 
 .control
 set num_threads=1
