@@ -200,6 +200,67 @@ and the crossing stays on the pending list with the 1.2 LSB of the bench order. 
 cause lies in the latch's drive from the preamplifier inside the converter, where its input common mode is
 about 1.6 V and the latch clock pulls both preamplifier outputs down by 0.35 V.
 
+**Comparator bench.** The latch bench holds the preamplifier's inputs through 100 ohm from stiff sources,
+so it cannot show what the floating top plates, the clock generator and the logic do to a decision. The
+`comparator` bench drives the preamplifier and latch as the converter does. Each top
+plate carries the array's units (16, 8, 4, 2 and 1, the sampling unit, and the bridge to 32 LSB units with
+36.8 fF), 1.14 pF a side besides the preamplifier, and is released by the array's own top-plate switches to
+VCM from the references block. The 16 units step through 600 ohm from a sampled level of 0.05 V or 1.15 V to
+ground or VREF while EN is high, and return about 3 ns after the first READY. One unit steps through 10 kohm
+by about 11 mV for the quarter LSB. The whole clock generator runs its own self-timed loop, so the latch
+clock's edge, the settling delay and the reset are the converter's, and a small XSPICE counter stands in for
+the loop and raises DONE after the second READY. DOUT drives the D pin of a sky130_fd_sc_hd__dfrtp_1 and an
+input of a nand2_1, and READY drives the clkdlybuf4s50_2 that the flow places ahead of the READY tree, each
+from the kit's transistor netlists.
+
+Each of eight conversions makes a full-scale decision and then a quarter-LSB decision, with the signs
+(+,+) (+,-) (-,+) (-,-) (-,-) (-,+) (+,-) (+,+). After the second decision the latch stays in reset for
+over 100 ns, and the preamplifier's output difference 190 ns after the hold edge is taken as settled. The
+gain is the settled output difference of the four plus conversions less that of the four minus conversions,
+over the same difference of the settled top plates, so the preamplifier's offset drops out. `kick_lsb` is the
+largest output difference at the second latch clock (CLKL through 10 % of VDD) less the settled one, over
+that gain, in LSB of 2.344 mV.
+
+The bench integrates with Gear and reltol = 1e-4. At the default reltol of 1e-3 the quarter-LSB residue on
+the plates depended on the step: at tt its offset (half the sum of the plus and minus readings, which
+should be near zero) read 0.095 mV with a 0.4 ns step and 0.016 mV with 0.2 ns, and the kick read 0.074 and
+0.025 LSB. With reltol = 1e-4 the offset reads 0.012 mV at tt with the 0.4 ns step. The converter benches run at the default reltol, and a
+residue of a fraction of an LSB on the floating plates is just what that tolerance leaves loose.
+
+The table gives each run on the schematic (the bench holds no drawn block), with the bench's 0.4 ns step
+and, where it was run, half of it. The residue is the settled top-plate difference of the quarter-LSB
+conversions, and the reset is the time CLKL stays low ahead of the second decision.
+
+| Corner | Wrong decisions | Kick, 0.4 ns | Kick, 0.2 ns | Gain | Quarter-LSB residue | READY period | Reset |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.012 LSB | 0.018 LSB | 8.98 | 0.62 to 0.66 mV | 18.18 ns | 16.69 ns |
+| ss_cold | 0 | 0.010 LSB | not run | 8.06 | 0.64 to 0.74 mV | 25.19 ns | 22.87 ns |
+| ss_hot | 0 | 0.017 LSB | not run | 8.60 | 0.60 to 0.71 mV | 27.58 ns | 25.25 ns |
+| ff_cold | 0 | 0.006 LSB | not run | 8.95 | 0.62 to 0.67 mV | 12.50 ns | 11.48 ns |
+| ff_hot | 0 | 0.032 LSB | not run | 9.55 | 0.48 to 0.73 mV | 14.72 ns | 13.58 ns |
+| ss_cold_hv | 0 | 0.013 LSB | not run | 8.54 | 0.68 to 0.71 mV | 20.93 ns | 19.30 ns |
+| ss_hot_hv | not run | | | | | | |
+| ff_cold_lv | not run | | | | | | |
+| ff_hot_lv | not run | | | | | | |
+| ss_cold_hv_rc | 0 | 0.010 LSB | 0.012 LSB | 8.90 | 0.60 to 0.67 mV | 13.48 ns | 12.14 ns |
+| ff_hot_lv_rc | not run | | | | | | |
+
+No wrong decision was read at any corner or crossing that was run, and the preamplifier carries at most a few
+hundredths of an LSB of kick into the decision after a full-scale one. The half step moves the kick by less
+than 0.01 LSB. The clock generator's loop gives the converter's shortest reset: the READY period reads 13.48
+ns at ss_cold_hv_rc, against 13.23 ns in the timing bench at the low-passive crossing recorded under
+Crossings, and 25.19 ns against 24.88 ns at ss_cold. At ss_cold_hv_rc the preamplifier and latch therefore
+decide right when they are driven as in the converter, which supports the reading of the converter's wrong
+decisions there as ringing of the trapezoidal rule and not as a fault of the comparator. No circuit was
+changed.
+
+At ff_hot the quarter-LSB residue reads about 0.11 mV lower after a plus full-scale decision and 0.11 mV
+higher after a minus one (0.48 to 0.73 mV), while the bit-9 units return exactly to their sampled level. The
+plates lose charge while they sit 0.5 V from VCM for about 30 ns. This looks like the top-plate leak of the
+hot fast corners (case B2 of the design review) rather than the comparator, though the bench does not
+separate the two. The settled reading comes about 150 ns after the
+decision, so at the hot corners the kick also holds some of that leak and is an upper bound.
+
 **Preamplifier noise.** A 10 um2 input pair gave 0.36 mV rms (noise, ss_hot), above the specification's
 0.35 mV. The pair is now 40 um by 0.5 um a device, which gives 0.217 mV at tt and 0.256 mV at ff_hot.
 
