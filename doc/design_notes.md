@@ -239,13 +239,13 @@ conversions, and the reset is the time CLKL stays low ahead of the second decisi
 | ff_cold | 0 | 0.006 LSB | not run | 8.95 | 0.62 to 0.67 mV | 12.50 ns | 11.48 ns |
 | ff_hot | 0 | 0.032 LSB | not run | 9.55 | 0.48 to 0.73 mV | 14.72 ns | 13.58 ns |
 | ss_cold_hv | 0 | 0.013 LSB | not run | 8.54 | 0.68 to 0.71 mV | 20.93 ns | 19.30 ns |
-| ss_hot_hv | not run | | | | | | |
-| ff_cold_lv | not run | | | | | | |
-| ff_hot_lv | not run | | | | | | |
+| ss_hot_hv | 0 | 0.023 LSB | not run | 9.00 | 0.60 to 0.68 mV | 24.86 ns | 23.06 ns |
+| ff_cold_lv | 0 | 0.016 LSB | not run | 8.46 | 0.61 to 0.68 mV | 14.12 ns | 12.79 ns |
+| ff_hot_lv | 0 | 0.017 LSB | not run | 9.09 | 0.19 to 1.06 mV | 16.31 ns | 14.86 ns |
 | ss_cold_hv_rc | 0 | 0.010 LSB | 0.012 LSB | 8.90 | 0.60 to 0.67 mV | 13.48 ns | 12.14 ns |
-| ff_hot_lv_rc | not run | | | | | | |
+| ff_hot_lv_rc | 0 | 0.019 LSB | not run | 8.60 | 0.05 to 1.28 mV | 25.79 ns | 24.09 ns |
 
-No wrong decision was read at any corner or crossing that was run, and the preamplifier carries at most a few
+No wrong decision was read at the five corners or the six crossings, and the preamplifier carries at most a few
 hundredths of an LSB of kick into the decision after a full-scale one. The half step moves the kick by less
 than 0.01 LSB. The clock generator's loop gives the converter's shortest reset: the READY period reads 13.48
 ns at ss_cold_hv_rc, against 13.23 ns in the timing bench at the low-passive crossing recorded under
@@ -255,7 +255,8 @@ decisions there as ringing of the trapezoidal rule and not as a fault of the com
 changed.
 
 At ff_hot the quarter-LSB residue reads about 0.11 mV lower after a plus full-scale decision and 0.11 mV
-higher after a minus one (0.48 to 0.73 mV), while the bit-9 units return exactly to their sampled level. The
+higher after a minus one (0.48 to 0.73 mV), at ff_hot_lv by about 0.43 mV (0.19 to 1.06 mV) and at ff_hot_lv_rc by about 0.6 mV (0.05 to 1.28 mV),
+so the decision after a plus full-scale one there sees almost no residue; meanwhile the bit-9 units return exactly to their sampled level. The
 plates lose charge while they sit 0.5 V from VCM for about 30 ns. This looks like the top-plate leak of the
 hot fast corners (case B2 of the design review) rather than the comparator, though the bench does not
 separate the two. The settled reading comes about 150 ns after the
