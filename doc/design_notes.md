@@ -247,7 +247,7 @@ conversions, and the reset is the time CLKL stays low ahead of the second decisi
 
 No wrong decision was read at the five corners or the six crossings, and the preamplifier carries at most a few
 hundredths of an LSB of kick into the decision after a full-scale one. The half step moves the kick by less
-than 0.01 LSB. The clock generator's loop gives the converter's shortest reset: the READY period reads 13.48
+than 0.01 LSB at tt and ss_cold_hv_rc, the two runs that were repeated with it. The clock generator's loop gives the converter's shortest reset: the READY period reads 13.48
 ns at ss_cold_hv_rc, against 13.23 ns in the timing bench at the low-passive crossing recorded under
 Crossings, and 25.19 ns against 24.88 ns at ss_cold. At ss_cold_hv_rc the preamplifier and latch therefore
 decide right when they are driven as in the converter, which supports the reading of the converter's wrong
