@@ -30,11 +30,13 @@ RGP GPS GP 50
 VGN GNS 0 0
 RGN GNS GN 50
 
-* top plates reset until 20 ns, then left floating
+* top plates reset until 20 ns, then left floating; the top-plate gate rides on VCM as the sampler lifts it
 VTOPSW TOPSWS 0 pwl(0 {vdd} 20n {vdd} {20n + tedge} 0)
 RTOPSW TOPSWS TOPSW 50
 VTOPSWB TOPSWBS 0 pwl(0 0 20n 0 {20n + tedge} {vdd})
 RTOPSWB TOPSWBS TOPSWB 50
+VTOPG TOPGS 0 pwl(0 {0.75 * vref + 0.8 * vdd} 20n {0.75 * vref + 0.8 * vdd} {20n + tedge} 0)
+RTOPG TOPGS TOPG 50
 
 * sampling units and the N termination held at their conversion states
 VNSP NSPS 0 {vdd}
@@ -74,7 +76,7 @@ Xbit2 PP2 NP2 PN2 NN2 bitdrive ton={tstart + 7 * tbit} toff={tstart + 7 * tbit +
 Xbit1 PP1 NP1 PN1 NN1 bitdrive ton={tstart + 8 * tbit} toff={tstart + 8 * tbit + thalf}
 Xbit0 PP0 NP0 PN0 NN0 bitdrive ton={tstart + 9 * tbit} toff={tstart + 9 * tbit + thalf}
 
-Xdac VDD 0 VREF VCM VINP VINN TOPP TOPN TOPSW TOPSWB GP GN
+Xdac VDD 0 VREF VCM VINP VINN TOPP TOPN TOPSW TOPSWB TOPG GP GN
 + PP9 PP8 PP7 PP6 PP5 PP4 PP3 PP2 PP1 PP0 NP9 NP8 NP7 NP6 NP5 NP4 NP3 NP2 NP1 NP0
 + PN9 PN8 PN7 PN6 PN5 PN4 PN3 PN2 PN1 PN0 NN9 NN8 NN7 NN6 NN5 NN4 NN3 NN2 NN1 NN0
 + NSP PSN PTN NTN split_dac

@@ -39,8 +39,8 @@ foreach line [split $text \n] {
     }
 }
 puts "split_dac.tcl: [dict size $caps] capacitors and [dict size $mos] transistors in $netlist"
-if {[dict size $caps] != 130 || [dict size $mos] != 62} {
-    puts "split_dac.tcl: expected 130 capacitors and 62 transistors"
+if {[dict size $caps] != 130 || [dict size $mos] != 60} {
+    puts "split_dac.tcl: expected 130 capacitors and 60 transistors"
     quit -noprompt
 }
 
@@ -383,11 +383,11 @@ dict for {name device} $mos {
     if {$height > $tallest} { set tallest $height }
 }
 set u_gate [expr {$u_row + $tallest + 0.5}]
-set rails_p {VSS VREF VDD VCM VINP GP TOPSW TOPSWB}
-set rails_n {VSS VREF VDD VCM VINN GN TOPSW TOPSWB}
+set rails_p {VSS VREF VCM VINP GP TOPSW TOPG}
+set rails_n {VSS VREF VDD VCM VINN GN TOPSWB TOPG}
 set rail_pitch 1.4
 set u_rail0 [expr {$u_gate + 1.2}]
-set u_port [expr {$u_rail0 + 8 * $rail_pitch + 0.8}]
+set u_port [expr {$u_rail0 + max([llength $rails_p], [llength $rails_n]) * $rail_pitch + 0.8}]
 
 # Map a side's local frame (u outward from the ring edge) to the drawing
 set base(P) [expr {[row_y 3] + 3.6}]
@@ -561,7 +561,7 @@ foreach side {P N} {
 }
 
 # Draw the rails, and join the shared ones of both sides at the right end
-set shared {VSS VREF VDD VCM TOPSW TOPSWB}
+set shared {VSS VREF VCM TOPG}
 set connector0 [expr {$right + 2.0}]
 foreach side {P N} {
     set rails [expr {$side eq "P" ? $rails_p : $rails_n}]
