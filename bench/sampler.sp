@@ -135,6 +135,8 @@ save v(halfvdd) v(lsbref) v(topp) v(topn) v(topsw) v(en) v(t9) v(t8) v(t7) v(t6)
 + v(xsampler.boostn) v(xsampler.boostp) v(xsampler.holdearly) v(xsampler.holdlate) v(xsampler.holdslow)
 + v(xsampler.linkn) v(xsampler.linkp) v(xsampler.sinkmn) v(xsampler.sinkmp) v(xsampler.sinkn)
 + v(xsampler.sinkp) v(xsampler.tiep) v(xsampler.tien) v(xsampler.tracklate) v(fx) v(fd)
++ v(topg) v(topswb) v(vcm) v(vref) v(xsampler.holdslowt) v(xsampler.tracklatet) v(xsampler.holdlatet)
++ v(xsampler.sinkmt) v(xsampler.sinkt) v(xsampler.boostt) v(xsampler.baset) v(xsampler.tiet) v(xsampler.linkt)
 tran $&step 15.13u
 rusage totalcputime
 let half = v(halfvdd)[0]
@@ -211,9 +213,11 @@ echo "end" >> samples.txt
 let drift_mv = drift_max * 1000
 echo "held_drift_mv = $&drift_mv"
 
-* phase order at every edge: top plates open before the input phase falls, the gates are off (below
-* 0.2 V) before EN rises, and EN falls before the input phase rises again
+* phase order at every edge: top plates open before the input phase falls, the top-plate gate is down to
+* VCM before either input gate has fallen 0.1 V, the gates are off (below 0.2 V) before EN rises, and EN
+* falls before the input phase rises again
 let top_to_input = 1
+let top_open_lead = 1
 let gate_to_enable = 1
 let enable_to_input = 1
 let k = 1
@@ -225,6 +229,28 @@ while k le edges
   let t_gate_n = -1
   let t_enable = -1
   meas tran t_top when v(topsw)=$&half fall=1 td=$&from
+  let t_topg = -1
+  let level_p = -10
+  let level_n = -10
+  let before = k * 1u - 3n
+  meas tran t_topg when v(topg)=v(vcm) fall=1 td=$&from
+  meas tran level_p find v(gp) at=$&before
+  meas tran level_n find v(gn) at=$&before
+  if t_topg lt 0 or level_p lt -5 or level_n lt -5
+    echo "the top-plate gate was not read at the hold edge $&k"
+    quit 1
+  end
+  let level_p = level_p - 0.1
+  let level_n = level_n - 0.1
+  let t_fall_p = -1
+  let t_fall_n = -1
+  meas tran t_fall_p when v(gp)=$&level_p fall=1 td=$&from
+  meas tran t_fall_n when v(gn)=$&level_n fall=1 td=$&from
+  if t_fall_p lt 0 or t_fall_n lt 0
+    echo "the input gates were not seen falling at the hold edge $&k"
+    quit 1
+  end
+  let top_open_lead = min(top_open_lead, min(t_fall_p, t_fall_n) - t_topg)
   meas tran t_input when v(insw)=$&half fall=1 td=$&from
   meas tran t_gate_p when v(gp)=0.2 fall=1 td=$&from
   meas tran t_gate_n when v(gn)=0.2 fall=1 td=$&from
@@ -251,30 +277,41 @@ let top_to_input_ns = top_to_input * 1e9
 let gate_to_enable_ns = gate_to_enable * 1e9
 let enable_to_input_ns = enable_to_input * 1e9
 echo "top_to_input_ns = $&top_to_input_ns"
+let top_open_lead_ns = top_open_lead * 1e9
+echo "top_open_lead_ns = $&top_open_lead_ns"
 echo "gate_to_enable_ns = $&gate_to_enable_ns"
 echo "enable_to_input_ns = $&enable_to_input_ns"
 
-* largest voltage across any sampler device and input switch over the whole run
+* largest voltage across any sampler device, input switch and top-plate switch over the whole run
 set names = ( d1n d1p d2n d2p d3n d3p snap snbp spap spbp shp chp gwp gsp fop lkp lnp lfp ip9 ip8 ip7 ip6 ip5
-+ ips snan snbn span spbn shn chn gwn gsn fon lkn lnn lfn in9 in8 in7 in6 in5 ins ftp fsp ftn fsn )
++ ips snan snbn span spbn shn chn gwn gsn fon lkn lnn lfn in9 in8 in7 in6 in5 ins ftp fsp ftn fsn
++ d2nt d2pt d3nt d3pt snat snbt spat spbt sht cht gwt gst fot ftt fst lkt lnt lft mtp mtn )
 set drains = ( xsampler.holdearly xsampler.holdearly xsampler.tracklate xsampler.tracklate xsampler.holdlate
 + xsampler.holdlate xsampler.sinkmp xsampler.sinkp xsampler.sinkp xsampler.sinkp gp
 + xsampler.boostp xsampler.basep xsampler.basep vinp gp xsampler.linkp xsampler.linkp vinp vinp
 + vinp vinp vinp vinp xsampler.sinkmn xsampler.sinkn xsampler.sinkn xsampler.sinkn gn
 + xsampler.boostn xsampler.basen xsampler.basen vinn gn xsampler.linkn xsampler.linkn vinn vinn
-+ vinn vinn vinn vinn vinp xsampler.tiep vinn xsampler.tien )
++ vinn vinn vinn vinn vinp xsampler.tiep vinn xsampler.tien
++ xsampler.tracklatet xsampler.tracklatet xsampler.holdlatet xsampler.holdlatet xsampler.sinkmt
++ xsampler.sinkt xsampler.sinkt xsampler.sinkt topg xsampler.boostt xsampler.baset xsampler.baset vcm vcm
++ xsampler.tiet topg xsampler.linkt xsampler.linkt topp topn )
 set gates = ( insw insw xsampler.holdslow xsampler.holdslow xsampler.tracklate xsampler.tracklate inswb
 + xsampler.holdlate inswb xsampler.holdlate vdd gp xsampler.holdearly xsampler.holdlate gp
 + xsampler.linkp insw gp gp gp gp gp gp gp inswb xsampler.holdlate inswb xsampler.holdlate vdd gn
-+ xsampler.holdearly xsampler.holdlate gn xsampler.linkn insw gn gn gn gn gn gn gn gp insw gn insw )
++ xsampler.holdearly xsampler.holdlate gn xsampler.linkn insw gn gn gn gn gn gn gn gp insw gn insw
++ xsampler.holdslowt xsampler.holdslowt xsampler.tracklatet xsampler.tracklatet topswb xsampler.holdlatet
++ topswb xsampler.holdlatet vdd topg topswb xsampler.holdlatet topg topg topsw xsampler.linkt topsw topg
++ topg topg )
 set sources = ( vss vdd vss vdd vss vdd vss xsampler.sinkmp vdd vdd xsampler.sinkp vdd vss vss xsampler.basep
 + xsampler.boostp xsampler.basep xsampler.boostp xdac.bp9 xdac.bp8 xdac.bp7 xdac.bp6 xdac.bp5
 + xdac.bsp vss xsampler.sinkmn vdd vdd xsampler.sinkn vdd vss vss xsampler.basen xsampler.boostn
 + xsampler.basen xsampler.boostn xdac.bn9 xdac.bn8 xdac.bn7 xdac.bn6 xdac.bn5 xdac.bsn xsampler.tiep
-+ xsampler.basep xsampler.tien xsampler.basen )
++ xsampler.basep xsampler.tien xsampler.basen
++ vss vdd vss vdd vss xsampler.sinkmt vdd vdd xsampler.sinkt vdd vss vss xsampler.baset xsampler.tiet
++ xsampler.baset xsampler.boostt xsampler.baset xsampler.boostt vcm vcm )
 let worst = 0
 let i = 1
-while i le 46
+while i le 66
   set d = $drains[$&i]
   set g = $gates[$&i]
   set s = $sources[$&i]
@@ -287,6 +324,25 @@ while i le 46
 end
 echo "highest across device $worst_name"
 echo "device_v_max = $&worst"
+
+* VCM at each hold edge against 3/4 VREF, from the third edge on, after the divider has settled
+let vcm_error = 0
+let k = 3
+while k le edges
+  let at = k * 1u
+  let v_cm = -10
+  let v_ref = -10
+  meas tran v_cm find v(vcm) at=$&at
+  meas tran v_ref find v(vref) at=$&at
+  if v_cm lt -5 or v_ref lt -5
+    echo "VCM was not read at the hold edge $&k"
+    quit 1
+  end
+  let vcm_error = max(vcm_error, abs(v_cm - 0.75 * v_ref))
+  let k = k + 1
+end
+let vcm_error_mv = vcm_error * 1000
+echo "vcm_error_mv = $&vcm_error_mv"
 
 * boost against the input, a straight line through both sides' samples
 let mean_x = mean(boost_x)
