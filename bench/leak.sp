@@ -20,8 +20,8 @@ VREFS REFS 0 {vref}
 RREFS REFS VREF 20
 VGND VSS 0 0
 
-* clock: holding from the operating point, tracking from 0.5 us, hold edges at every whole microsecond
-VCLK CLKS 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+* clock: holding from the operating point, one tracking phase from 0.5 us, hold edge at 1 us
+VCLK CLKS 0 pulse(0 {vdd} 0.5u 1n 1n 499n 10u)
 RCLK CLKS CLK 50
 
 * inputs at the common mode, code 512 on the drivers, latch clock held off
@@ -44,32 +44,24 @@ VREADY READY 0 0
 
 * Force each plate and LSB node through an ammeter. While tracking a top plate sits 5 mV off VCM (above on
 * the P side, below on the N side), so the current reads the switch's on-resistance without moving VCM.
-* From 60 ns after each hold edge the top plates are taken to their targets, from 80 ns the LSB nodes, and
-* both return before the next clock rise.
-VWT WT 0 pwl(0n 1 1060n 1 1070n 0 1450n 0 1460n 1 2060n 1
-+ 2070n 0 2450n 0 2460n 1 3060n 1 3070n 0 3450n 0
-+ 3460n 1 4060n 1 4070n 0 4450n 0 4460n 1 5060n 1
-+ 5070n 0 5450n 0 5460n 1 6060n 1 6070n 0 6450n 0
-+ 6460n 1 7060n 1 7070n 0 7450n 0 7460n 1)
-VWL WL 0 pwl(0n 1 1080n 1 1090n 0 1440n 0 1450n 1 2080n 1
-+ 2090n 0 2440n 0 2450n 1 3080n 1 3090n 0 3440n 0
-+ 3450n 1 4080n 1 4090n 0 4440n 0 4450n 1 5080n 1
-+ 5090n 0 5440n 0 5450n 1 6080n 1 6090n 0 6440n 0
-+ 6450n 1 7080n 1 7090n 0 7440n 0 7450n 1)
+* From 60 ns after the hold edge the top plates step through their targets, from 80 ns the LSB nodes, each
+* target held for 400 ns. The clock stays low meanwhile, which leaves every switch as a conversion does.
+VWT WT 0 pwl(0 1 1060n 1 1070n 0)
+VWL WL 0 pwl(0 1 1080n 1 1090n 0)
 
 * targets: top plates over 0.3 to 1.5 V, LSB nodes over -0.1 to 1.27 V, the N side in the opposite order
-VTGTP TGTP 0 pwl(0n 0.3 1600n 0.3 1700n 0.5 2600n 0.5 2700n 0.7 3600n 0.7
-+ 3700n 0.9 4600n 0.9 4700n 1.1 5600n 1.1 5700n 1.3 6600n 1.3
-+ 6700n 1.5 7600n 1.5)
-VTGTN TGTN 0 pwl(0n 1.5 1600n 1.5 1700n 1.3 2600n 1.3 2700n 1.1 3600n 1.1
-+ 3700n 0.9 4600n 0.9 4700n 0.7 5600n 0.7 5700n 0.5 6600n 0.5
-+ 6700n 0.3 7600n 0.3)
-VTGLP TGLP 0 pwl(0n -0.1 1600n -0.1 1700n 0.128 2600n 0.128 2700n 0.357 3600n 0.357
-+ 3700n 0.585 4600n 0.585 4700n 0.813 5600n 0.813 5700n 1.042 6600n 1.042
-+ 6700n 1.27 7600n 1.27)
-VTGLN TGLN 0 pwl(0n 1.27 1600n 1.27 1700n 1.042 2600n 1.042 2700n 0.813 3600n 0.813
-+ 3700n 0.585 4600n 0.585 4700n 0.357 5600n 0.357 5700n 0.128 6600n 0.128
-+ 6700n -0.1 7600n -0.1)
+VTGTP TGTP 0 pwl(0n 0.3 1460n 0.3 1470n 0.5 1860n 0.5 1870n 0.7 2260n 0.7
++ 2270n 0.9 2660n 0.9 2670n 1.1 3060n 1.1 3070n 1.3 3460n 1.3
++ 3470n 1.5)
+VTGTN TGTN 0 pwl(0n 1.5 1460n 1.5 1470n 1.3 1860n 1.3 1870n 1.1 2260n 1.1
++ 2270n 0.9 2660n 0.9 2670n 0.7 3060n 0.7 3070n 0.5 3460n 0.5
++ 3470n 0.3)
+VTGLP TGLP 0 pwl(0n -0.1 1480n -0.1 1490n 0.128 1880n 0.128 1890n 0.357 2280n 0.357
++ 2290n 0.585 2680n 0.585 2690n 0.813 3080n 0.813 3090n 1.042 3480n 1.042
++ 3490n 1.27)
+VTGLN TGLN 0 pwl(0n 1.27 1480n 1.27 1490n 1.042 1880n 1.042 1890n 0.813 2280n 0.813
++ 2290n 0.585 2680n 0.585 2690n 0.357 3080n 0.357 3090n 0.128 3480n 0.128
++ 3490n -0.1)
 
 BFTP FTP 0 V = v(wt) * (v(vcm) + 0.005) + (1 - v(wt)) * v(tgtp)
 VMTP FTP TOPP 0
@@ -102,16 +94,16 @@ CGN TOPN 0 60f
 .control
 set num_threads=1
 save v(halfvdd) v(topp) v(topn) v(vcm) v(topg) i(vmtp) i(vmtn) i(vmlp) i(vmln)
-tran $&step 7.5u
+tran $&step 3.9u
 rusage totalcputime
 
-* mean current over 300 ns of each hold phase, from 100 ns after the hold edge
+* mean current over 300 ns at each target, from 10 ns after the last node reached it
 let top_leak = 0
 let lsb_leak = 0
-echo "# hold edge, plate and LSB targets, currents in nA: TOPP TOPN LP LN" > leak.txt
+echo "# target, TOPP and TOPN, then the currents from TOPP, TOPN, LP and LN in nA" > leak.txt
 let k = 1
 while k le 7
-  let from = k * 1u + 100n
+  let from = 1u + 100n + (k - 1) * 400n
   let to = from + 300n
   let q_tp = 1
   let q_tn = 1
@@ -122,7 +114,7 @@ while k le 7
   meas tran q_lp integ i(vmlp) from=$&from to=$&to
   meas tran q_ln integ i(vmln) from=$&from to=$&to
   if q_tp eq 1 or q_tn eq 1 or q_lp eq 1 or q_ln eq 1
-    echo "a leak was not measured in hold phase $&k"
+    echo "a leak was not measured at target $&k"
     quit 1
   end
   let i_tp = q_tp / 300n * 1e9
@@ -142,32 +134,26 @@ end
 echo "top_leak_na = $&top_leak"
 echo "lsb_leak_na = $&lsb_leak"
 
-* on-resistance of each top-plate switch at the end of each tracking phase, the worst of all
-let ron = 0
-let boost = 10
-let k = 1
-while k le 7
-  let at = k * 1u - 5n
-  let v_p = -10
-  let v_n = -10
-  let v_cm = -10
-  let v_g = -10
-  let i_p = 0
-  let i_n = 0
-  meas tran v_p find v(topp) at=$&at
-  meas tran v_n find v(topn) at=$&at
-  meas tran v_cm find v(vcm) at=$&at
-  meas tran v_g find v(topg) at=$&at
-  meas tran i_p find i(vmtp) at=$&at
-  meas tran i_n find i(vmtn) at=$&at
-  if v_p lt -5 or v_n lt -5 or v_cm lt -5 or v_g lt -5 or i_p le 0 or i_n ge 0
-    echo "the switches were not read at the end of tracking phase $&k"
-    quit 1
-  end
-  let ron = max(ron, max((v_p - v_cm) / i_p, (v_n - v_cm) / i_n))
-  let boost = min(boost, v_g - v_cm)
-  let k = k + 1
+* on-resistance of each top-plate switch at the end of tracking
+let at = 1u - 5n
+let v_p = -10
+let v_n = -10
+let v_cm = -10
+let v_g = -10
+let i_p = 0
+let i_n = 0
+meas tran v_p find v(topp) at=$&at
+meas tran v_n find v(topn) at=$&at
+meas tran v_cm find v(vcm) at=$&at
+meas tran v_g find v(topg) at=$&at
+meas tran i_p find i(vmtp) at=$&at
+meas tran i_n find i(vmtn) at=$&at
+if v_p lt -5 or v_n lt -5 or v_cm lt -5 or v_g lt -5 or i_p le 0 or i_n ge 0
+  echo "the switches were not read at the end of tracking"
+  quit 1
 end
+let ron = max((v_p - v_cm) / i_p, (v_n - v_cm) / i_n)
+let boost = v_g - v_cm
 
 * plate capacitance from the charge of the first step to its target
 let q_p = 1

@@ -76,19 +76,23 @@ CWBASEN BASEN VSS 8f
 * Top-plate gate
 
 * The top-plate switches of both sides share one bootstrapped gate on VCM, the same circuit as the input
-* sides with VCM as its input and the earlier top-plate phase as its clock. Its own delay is a third of the
-* input sides', so the top plates open well before GP and GN fall.
+* sides with VCM as its input and the earlier top-plate phase as its clock. At the hold edge its delay is
+* two inverters and no RC, so the top plates open before GP and GN start to fall. XMGWT pulls BASET down
+* at once, so BOOSTT is near VDD before the sink grounds TOPG.
 
-* delay the hold phase
-XRDT TOPSWB HOLDSLOWT VSS sky130_fd_pr__res_high_po w=0.35 l=5 ; 5 kohm with 300 fF, about 1 ns at tt
-XCDT HOLDSLOWT VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XMD2NT TRACKLATET HOLDSLOWT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD2PT TRACKLATET HOLDSLOWT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* delay the start of tracking only
+* HOLDLATET rises two inverters after the hold edge, so that TOPG falls early, but falls about 3 ns into
+* tracking, so that XMGST holds BASET while TOPG charges from the boost capacitor. A release within the
+* inverter delay let BASET dip 0.25 V below ground and put 2.23 V across XMFST at ff_hot.
+XMD2NT TRACKLATET TOPSWB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; discharges XCDT in about 0.2 ns
+XMD2PT TRACKUPT TOPSWB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRDT TRACKUPT TRACKLATET VSS sky130_fd_pr__res_high_po w=0.35 l=30 ; 30 kohm with 100 fF, about 3 ns on the rise alone
+XCDT TRACKLATET VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMD3NT HOLDLATET TRACKLATET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMD3PT HOLDLATET TRACKLATET VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.30 ps=7.30
 
 * pull the gate down late, and release it at once when tracking starts
-XMSNAT SINKMT TOPSWB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+XMSNAT SINKMT TOPSWB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 XMSNBT SINKT HOLDLATET SINKMT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMSPAT SINKT TOPSWB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMSPBT SINKT HOLDLATET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
@@ -97,13 +101,13 @@ XMSHT TOPG VDD SINKT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd
 * charge the boost capacitor while holding
 XCBT BOOSTT BASET sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XMCHT BOOSTT TOPG VDD BOOSTT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMGWT BASET TOPSWB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; stronger than the input sides' XMGW, because VCM does not move and BASET must be down within the shorter delay
+XMGWT BASET TOPSWB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58 ; strong, so BOOSTT is down before the sink grounds TOPG; at 2 um XMLKT saw 2.10 V at ff_hot
 XMGST BASET HOLDLATET VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.320 as=2.320 pd=16.58 ps=16.58
 
-* put the capacitor between VCM and the gate, with a stronger tie while TOPSW is high
-XMFOT VCM TOPG BASET VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* put the capacitor between VCM and the gate while tracking
+* No long tie like XMFO is needed, because VCM does not move, and its gate would load TOPG and VCM.
 XMFTT VCM TOPG TIET VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMFST TIET TOPSW BASET VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMFST TIET TRACKLATET BASET VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; on only once XMGST lets go, because VCM would feed XMGST through it for 3 ns and drop 30 mV
 XMLKT TOPG LINKT BOOSTT BOOSTT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMLNT LINKT TOPSW BASET VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMLFT LINKT TOPG BOOSTT BOOSTT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

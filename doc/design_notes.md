@@ -51,7 +51,7 @@ well at VDD gave 1.2 Mohm um and the lvt NMOS with its body at ground was held o
 operating point at ss, -40 C). The PMOS of the switch is now a pfet_01v8_lvt of 4 um by 0.35 um, 26 kohm um
 there, so about 6.5 kohm and 8 ns on the 1.2 pF plate.
 
-**The top plate leaks at ff, 125 C, 1.62 V (unmet at that crossing).** The crossing run reads the dnl row of
+**The top plate leaked at ff, 125 C, 1.62 V.** The crossing run reads the dnl row of
 the extracted array at 0.78 LSB at fast process, 125 C, 1.62 V and high passives, against 0.19 LSB at ff_hot.
 The MSB weight comes out 0.39 LSB short, and the top-plate difference does not return to its start after the
 MSB step. A scratch run that printed the nodes showed TOPP, 0.55 V above VCM during the MSB step, falling by
@@ -60,8 +60,27 @@ above its source at 1.62 V. A switch of 8 um by 0.7 um, the same W/L with less d
 cut the drift to 1 uV/ns in that scratch run and read the crossing at 0.29 LSB, and a stack of two 8/0.35
 devices cut it to a third only. The longer switch was dropped again, because its higher threshold at ss_cold
 left the top plates tracking VCM through a time constant that delayed the sample by 19.7 ns, and the sampler
-bench then read a held error of 0.30 LSB at ss_cold against its 0.25 LSB goal. The 4/0.35 switch stands, and
-the crossing stays on the pending list.
+bench then read a held error of 0.30 LSB at ss_cold against its 0.25 LSB goal. A series T-switch was not
+tried, because the device next to the plate sees the same voltages as the single switch.
+
+**The top-plate switch now has a bootstrapped NMOS gate.** Any PMOS whose off-gate sits at VDD comes within
+a threshold of conducting once the plate nears 1.5 V at 1.62 V, and a PMOS held off above 1.5 V would see
+more than 1.98 V from its gate to a plate at 0.3 V. The switch is now a single nfet_01v8 of 1 um by 0.15 um
+a side, whose gate TOPG rides on VCM while tracking and is grounded while converting, so its Vgs stays at or
+below -0.3 V for any plate voltage. Both sources sit at VCM, so one driver in the sampler, built like the
+input sides with VCM as its input and TOPSW as its clock, serves both switches. Its hold delay is a third of
+the input sides' (5 kohm against 15 kohm on 300 fF), so the top plates open before GP and GN fall. The LSB
+reset devices keep their gates: LN never rises above VREF plus 70 mV, well below the PMOS's off-gate at VDD,
+and LP dips to about -0.1 V, where the NMOS's grounded gate is 0.1 V above its source. A gate below that
+would need a negative supply, and the `leak` bench reads that device at a hundredth of its budget.
+
+The `leak` bench holds each main top plate at 0.3 to 1.5 V and each LSB node at -0.1 to 1.27 V for 300 ns
+with the switches off after a hold edge, and reads the mean current from each (extracted array, Gear):
+
+LEAK_TABLE
+
+The crossing's dnl row now reads DNL_FFHOTLV LSB at ff_hot_lv and DNL_FFHOTLVRC LSB at ff_hot_lv_rc (weights,
+extracted array), and the 11 corners and crossings read DNL_RANGE LSB. TAU_TEXT
 
 **VCM disturbance.** The top-plate switches kick VCM by up to 1.6 mV at ff_hot for a few nanoseconds, and
 0.034 mV remain at the hold edge.
