@@ -285,7 +285,7 @@ echo "enable_to_input_ns = $&enable_to_input_ns"
 * largest voltage across any sampler device, input switch and top-plate switch over the whole run
 set names = ( d1n d1p d2n d2p d3n d3p snap snbp spap spbp shp chp gwp gsp fop lkp lnp lfp ip9 ip8 ip7 ip6 ip5
 + ips snan snbn span spbn shn chn gwn gsn fon lkn lnn lfn in9 in8 in7 in6 in5 ins ftp fsp ftn fsn
-+ d2nt d2pt d3nt d3pt snat snbt spat spbt sht cht gwt gst ftt fst lkt lnt lft mtp mtn )
++ d2nt d2pt d3nt d3pt snat snbt spat spbt sht cht gst ftt fst lkt lnt lft mtp mtn )
 set drains = ( xsampler.holdearly xsampler.holdearly xsampler.tracklate xsampler.tracklate xsampler.holdlate
 + xsampler.holdlate xsampler.sinkmp xsampler.sinkp xsampler.sinkp xsampler.sinkp gp
 + xsampler.boostp xsampler.basep xsampler.basep vinp gp xsampler.linkp xsampler.linkp vinp vinp
@@ -293,25 +293,25 @@ set drains = ( xsampler.holdearly xsampler.holdearly xsampler.tracklate xsampler
 + xsampler.boostn xsampler.basen xsampler.basen vinn gn xsampler.linkn xsampler.linkn vinn vinn
 + vinn vinn vinn vinn vinp xsampler.tiep vinn xsampler.tien
 + xsampler.tracklatet xsampler.trackupt xsampler.holdlatet xsampler.holdlatet xsampler.sinkmt
-+ xsampler.sinkt xsampler.sinkt xsampler.sinkt topg xsampler.boostt xsampler.baset xsampler.baset vcm
++ xsampler.sinkt xsampler.sinkt xsampler.sinkt topg xsampler.boostt xsampler.baset vcm
 + xsampler.tiet topg xsampler.linkt xsampler.linkt topp topn )
 set gates = ( insw insw xsampler.holdslow xsampler.holdslow xsampler.tracklate xsampler.tracklate inswb
 + xsampler.holdlate inswb xsampler.holdlate vdd gp xsampler.holdearly xsampler.holdlate gp
 + xsampler.linkp insw gp gp gp gp gp gp gp inswb xsampler.holdlate inswb xsampler.holdlate vdd gn
 + xsampler.holdearly xsampler.holdlate gn xsampler.linkn insw gn gn gn gn gn gn gn gp insw gn insw
 + topswb topswb xsampler.tracklatet xsampler.tracklatet topswb xsampler.holdlatet
-+ topswb xsampler.holdlatet vdd topg topswb xsampler.holdlatet topg xsampler.tracklatet xsampler.linkt topsw topg
++ topswb xsampler.holdlatet vdd topg xsampler.holdlatet topg xsampler.tracklatet xsampler.linkt topsw topg
 + topg topg )
 set sources = ( vss vdd vss vdd vss vdd vss xsampler.sinkmp vdd vdd xsampler.sinkp vdd vss vss xsampler.basep
 + xsampler.boostp xsampler.basep xsampler.boostp xdac.bp9 xdac.bp8 xdac.bp7 xdac.bp6 xdac.bp5
 + xdac.bsp vss xsampler.sinkmn vdd vdd xsampler.sinkn vdd vss vss xsampler.basen xsampler.boostn
 + xsampler.basen xsampler.boostn xdac.bn9 xdac.bn8 xdac.bn7 xdac.bn6 xdac.bn5 xdac.bsn xsampler.tiep
 + xsampler.basep xsampler.tien xsampler.basen
-+ vss vdd vss vdd vss xsampler.sinkmt vdd vdd xsampler.sinkt vdd vss vss xsampler.tiet
++ vss vdd vss vdd vss xsampler.sinkmt vdd vdd xsampler.sinkt vdd vss xsampler.tiet
 + xsampler.baset xsampler.boostt xsampler.baset xsampler.boostt vcm vcm )
 let worst = 0
 let i = 1
-while i le 65
+while i le 64
   set d = $drains[$&i]
   set g = $gates[$&i]
   set s = $sources[$&i]

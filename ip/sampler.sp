@@ -77,8 +77,8 @@ CWBASEN BASEN VSS 8f
 
 * The top-plate switches of both sides share one bootstrapped gate on VCM, the same circuit as the input
 * sides with VCM as its input and the earlier top-plate phase as its clock. At the hold edge its delay is
-* two inverters and no RC, so the top plates open before GP and GN start to fall. XMGWT pulls BASET down
-* at once, so BOOSTT is near VDD before the sink grounds TOPG.
+* two inverters and no RC, so the top plates open before GP and GN start to fall. XMGST pulls BASET down
+* through 8 um against the sink's 2 um, so BOOSTT is near VDD before TOPG is low.
 
 * delay the start of tracking only
 * HOLDLATET rises two inverters after the hold edge, so that TOPG falls early, but falls about 3 ns into
@@ -94,15 +94,14 @@ XMD3PT HOLDLATET TRACKLATET VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9
 * pull the gate down late, and release it at once when tracking starts
 XMSNAT SINKMT TOPSWB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 XMSNBT SINKT HOLDLATET SINKMT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMSPAT SINKT TOPSWB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMSPAT SINKT TOPSWB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; holds SINKT at VDD while TOPG rises through XMSHT; at 1 um XMSNBT saw 2.03 V at ff_hot
 XMSPBT SINKT HOLDLATET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMSHT TOPG VDD SINKT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
 * charge the boost capacitor while holding
 XCBT BOOSTT BASET sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XMCHT BOOSTT TOPG VDD BOOSTT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMGWT BASET TOPSWB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58 ; strong, so BOOSTT is down before the sink grounds TOPG; at 2 um XMLKT saw 2.10 V at ff_hot
-XMGST BASET HOLDLATET VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.320 as=2.320 pd=16.58 ps=16.58
+XMGST BASET HOLDLATET VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.320 as=2.320 pd=16.58 ps=16.58 ; the only pull-down of BASET, because one on TOPSWB pulled LINKT down with it before TOPSW fell and put 2.20 V across XMLKT at ff_hot
 
 * put the capacitor between VCM and the gate while tracking
 * No long tie like XMFO is needed, because VCM does not move, and its gate would load TOPG and VCM.

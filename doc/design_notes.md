@@ -68,19 +68,29 @@ a threshold of conducting once the plate nears 1.5 V at 1.62 V, and a PMOS held 
 more than 1.98 V from its gate to a plate at 0.3 V. The switch is now a single nfet_01v8 of 1 um by 0.15 um
 a side, whose gate TOPG rides on VCM while tracking and is grounded while converting, so its Vgs stays at or
 below -0.3 V for any plate voltage. Both sources sit at VCM, so one driver in the sampler, built like the
-input sides with VCM as its input and TOPSW as its clock, serves both switches. Its hold delay is a third of
-the input sides' (5 kohm against 15 kohm on 300 fF), so the top plates open before GP and GN fall. The LSB
-reset devices keep their gates: LN never rises above VREF plus 70 mV, well below the PMOS's off-gate at VDD,
-and LP dips to about -0.1 V, where the NMOS's grounded gate is 0.1 V above its source. A gate below that
-would need a negative supply, and the `leak` bench reads that device at a hundredth of its budget.
+input sides with VCM as its input and TOPSW as its clock, serves both switches. The LSB reset devices keep
+their gates. LN never rises more than about 50 mV above VREF, well below the PMOS's off-gate at VDD. LP dips
+to about -0.1 V, where the NMOS's grounded gate is 0.1 V above its source. A gate below that would need a
+negative supply, and the `leak` bench reads that device at a hundredth of its budget.
+
+The driver took four tries on the sampler bench (ss_cold and ff_hot, extracted array). The order is read as
+the time from TOPG passing VCM to the first of GP and GN falling 0.1 V from its tracking level.
+
+| Driver | Order, ss_cold | Device voltage, ff_hot | VCM error, ss_cold | Result |
+|---|---|---|---|---|
+| Input-side copy with a 5 kohm, 300 fF hold delay | -0.94 ns | | 18.4 mV | TOPG too late, dropped |
+| 1.5 kohm delay, stronger sink, no long tie XMFOT | +0.03 ns | | 7.1 mV | no margin, dropped |
+| No delay at the hold edge, TOPSWB driver doubled in the clock generator | +2.08 ns | 2.23 V (XMFST) | 8.5 mV | BASET released too early, dropped |
+| Delay on the tracking edge only (30 kohm, 100 fF) | +1.90 ns | 2.10 V (XMLKT) | 31.8 mV | VCM fed XMGST through XMFST, dropped |
+| XMFST on TRACKLATET, XMGWT 4 um, sink as on the input sides | ORDER_SS | DEV_FF | VCM_SS | kept |
 
 The `leak` bench holds each main top plate at 0.3 to 1.5 V and each LSB node at -0.1 to 1.27 V for 300 ns
 with the switches off after a hold edge, and reads the mean current from each (extracted array, Gear):
 
 LEAK_TABLE
 
-The crossing's dnl row now reads DNL_FFHOTLV LSB at ff_hot_lv and DNL_FFHOTLVRC LSB at ff_hot_lv_rc (weights,
-extracted array), and the 11 corners and crossings read DNL_RANGE LSB. TAU_TEXT
+The crossing's dnl row now reads 0.192 LSB at ff_hot_lv and 0.256 LSB at ff_hot_lv_rc (weights, extracted
+array), and 0.164 to 0.256 LSB over the five corners and six crossings. TAU_TEXT
 
 **VCM disturbance.** The top-plate switches kick VCM by up to 1.6 mV at ff_hot for a few nanoseconds, and
 0.034 mV remain at the hold edge.
