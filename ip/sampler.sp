@@ -94,7 +94,7 @@ XMD3PT HOLDLATET TRACKLATET VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9
 * pull the gate down late, and release it at once when tracking starts
 XMSNAT SINKMT TOPSWB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 XMSNBT SINKT HOLDLATET SINKMT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XMSPAT SINKT TOPSWB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; holds SINKT at VDD while TOPG rises through XMSHT; at 1 um XMSNBT saw 2.03 V at ff_hot
+XMSPAT SINKT TOPSWB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMSPBT SINKT HOLDLATET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMSHT TOPG VDD SINKT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
