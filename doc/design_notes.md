@@ -82,15 +82,36 @@ the time from TOPG passing VCM to the first of GP and GN falling 0.1 V from its 
 | 1.5 kohm delay, stronger sink, no long tie XMFOT | +0.03 ns | | 7.1 mV | no margin, dropped |
 | No delay at the hold edge, TOPSWB driver doubled in the clock generator | +2.08 ns | 2.23 V (XMFST) | 8.5 mV | BASET released too early, dropped |
 | Delay on the tracking edge only (30 kohm, 100 fF) | +1.90 ns | 2.10 V (XMLKT) | 31.8 mV | VCM fed XMGST through XMFST, dropped |
-| XMFST on TRACKLATET, XMGWT 4 um, sink as on the input sides | ORDER_SS | DEV_FF | VCM_SS | kept |
+| XMFST on TRACKLATET, XMGWT 4 um, sink as on the input sides | +1.79 ns | 2.20 V (XMLKT) | 5.5 mV | XMGWT pulled LINKT down before TOPSW fell, dropped |
+| No XMGWT, XMGST alone pulls BASET | +1.75 ns | 2.026 V (XMSNBT) | 4.8 mV | kept |
+| The same with XMSPAT 2 um | | 2.036 V (XMSNBT) | | dropped |
+
+The kept driver opens the top plates 0.43 ns ahead of the input gates at ff_hot, reads a held error of 0.055
+LSB at ss_cold (0.069 LSB before) and 0.064 LSB at ff_hot, and leaves VCM 7.6 mV below 3/4 VREF at
+the hold edges at ff_hot. Its worst device voltage is 1.71 V at ss_cold and 2.026 V at ff_hot, across XMSNBT
+of the new sink, 21 mV above the input sides' 2.005 V, so the sampler's device-voltage goal stays unmet at
+ff_hot and is no closer.
 
 The `leak` bench holds each main top plate at 0.3 to 1.5 V and each LSB node at -0.1 to 1.27 V for 300 ns
 with the switches off after a hold edge, and reads the mean current from each (extracted array, Gear):
 
-LEAK_TABLE
+| Corner | Top plate, nA | LSB node, nA | Gate above VCM, V | Switch, kohm | Plate, pF | Tracking tau, ns |
+|---|---|---|---|---|---|---|
+| tt | 0.0042 | 0.0057 | 1.42 | 1.29 | 1.31 | 1.69 |
+| ss_cold | 0.0022 | 0.0085 | 1.29 | 1.69 | 1.50 | 2.53 |
+| ss_hot | 0.0137 | 0.0593 | 1.29 | 2.44 | 1.50 | 3.65 |
+| ff_cold | 0.0044 | 0.0105 | 1.54 | 0.76 | 1.14 | 0.87 |
+| ff_hot | 0.0146 | 0.1479 | 1.45 | 1.32 | 1.14 | 1.50 |
+| ss_hot_hv | 0.0136 | 0.0679 | 1.61 | 1.58 | 1.50 | 2.37 |
+| ff_hot_lv | 0.0146 | 0.1491 | 1.17 | 2.10 | 1.14 | 2.39 |
+
+The crossings ss_cold_hv, ff_cold_lv, ss_cold_hv_rc and ff_hot_lv_rc were not run with the kept driver.
+Before the change the lvt PMOS alone drew 165 nA at 1.5 V at ff, 125 C, 1.62 V (operating point).
 
 The crossing's dnl row now reads 0.192 LSB at ff_hot_lv and 0.256 LSB at ff_hot_lv_rc (weights, extracted
-array), and 0.164 to 0.256 LSB over the five corners and six crossings. TAU_TEXT
+array), and 0.164 to 0.256 LSB over the five corners and six crossings. The plates' tracking time constant at ss_cold is now 2.5 ns
+(1.69 kohm on 1.50 pF, `leak`), against 9.4 ns before (6.29 kohm for the lvt pair from an operating point
+at 0.9 V at ss, -40 C, 1.62 V, on the same plate).
 
 **VCM disturbance.** The top-plate switches kick VCM by up to 1.6 mV at ff_hot for a few nanoseconds, and
 0.034 mV remain at the hold edge.
