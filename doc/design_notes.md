@@ -107,6 +107,8 @@ with the switches off after a hold edge, and reads the mean current from each (e
 
 The crossings ss_cold_hv, ff_cold_lv, ss_cold_hv_rc and ff_hot_lv_rc were not run with the kept driver.
 Before the change the lvt PMOS alone drew 165 nA at 1.5 V at ff, 125 C, 1.62 V (operating point).
+These figures come from the 1 ns step with Gear. The runs at half the step had not finished when the
+figures were written, so none of them is yet shown converged.
 
 The crossing's dnl row now reads 0.192 LSB at ff_hot_lv and 0.256 LSB at ff_hot_lv_rc (weights, extracted
 array), and 0.164 to 0.256 LSB over the five corners and six crossings. The plates' tracking time constant at ss_cold is now 2.5 ns
