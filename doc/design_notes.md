@@ -51,7 +51,7 @@ well at VDD gave 1.2 Mohm um and the lvt NMOS with its body at ground was held o
 operating point at ss, -40 C). The PMOS of the switch is now a pfet_01v8_lvt of 4 um by 0.35 um, 26 kohm um
 there, so about 6.5 kohm and 8 ns on the 1.2 pF plate.
 
-**The top plate leaks at ff, 125 C, 1.62 V (unmet at that crossing).** The crossing run reads the dnl row of
+**The top plate leaked at ff, 125 C, 1.62 V.** The crossing run reads the dnl row of
 the extracted array at 0.78 LSB at fast process, 125 C, 1.62 V and high passives, against 0.19 LSB at ff_hot.
 The MSB weight comes out 0.39 LSB short, and the top-plate difference does not return to its start after the
 MSB step. A scratch run that printed the nodes showed TOPP, 0.55 V above VCM during the MSB step, falling by
@@ -60,8 +60,60 @@ above its source at 1.62 V. A switch of 8 um by 0.7 um, the same W/L with less d
 cut the drift to 1 uV/ns in that scratch run and read the crossing at 0.29 LSB, and a stack of two 8/0.35
 devices cut it to a third only. The longer switch was dropped again, because its higher threshold at ss_cold
 left the top plates tracking VCM through a time constant that delayed the sample by 19.7 ns, and the sampler
-bench then read a held error of 0.30 LSB at ss_cold against its 0.25 LSB goal. The 4/0.35 switch stands, and
-the crossing stays on the pending list.
+bench then read a held error of 0.30 LSB at ss_cold against its 0.25 LSB goal. A series T-switch was not
+tried, because the device next to the plate sees the same voltages as the single switch.
+
+**The top-plate switch now has a bootstrapped NMOS gate.** Any PMOS whose off-gate sits at VDD comes within
+a threshold of conducting once the plate nears 1.5 V at 1.62 V, and a PMOS held off above 1.5 V would see
+more than 1.98 V from its gate to a plate at 0.3 V. The switch is now a single nfet_01v8 of 1 um by 0.15 um
+a side, whose gate TOPG rides on VCM while tracking and is grounded while converting, so its Vgs stays at or
+below -0.3 V for any plate voltage. Both sources sit at VCM, so one driver in the sampler, built like the
+input sides with VCM as its input and TOPSW as its clock, serves both switches. The LSB reset devices keep
+their gates. LN never rises more than about 50 mV above VREF, well below the PMOS's off-gate at VDD. LP dips
+to about -0.1 V, where the NMOS's grounded gate is 0.1 V above its source. A gate below that would need a
+negative supply, and the `leak` bench reads that device at a hundredth of its budget.
+
+The driver took four tries on the sampler bench (ss_cold and ff_hot, extracted array). The order is read as
+the time from TOPG passing VCM to the first of GP and GN falling 0.1 V from its tracking level.
+
+| Driver | Order, ss_cold | Device voltage, ff_hot | VCM error, ss_cold | Result |
+|---|---|---|---|---|
+| Input-side copy with a 5 kohm, 300 fF hold delay | -0.94 ns | | 18.4 mV | TOPG too late, dropped |
+| 1.5 kohm delay, stronger sink, no long tie XMFOT | +0.03 ns | | 7.1 mV | no margin, dropped |
+| No delay at the hold edge, TOPSWB driver doubled in the clock generator | +2.08 ns | 2.23 V (XMFST) | 8.5 mV | BASET released too early, dropped |
+| Delay on the tracking edge only (30 kohm, 100 fF) | +1.90 ns | 2.10 V (XMLKT) | 31.8 mV | VCM fed XMGST through XMFST, dropped |
+| XMFST on TRACKLATET, XMGWT 4 um, sink as on the input sides | +1.79 ns | 2.20 V (XMLKT) | 5.5 mV | XMGWT pulled LINKT down before TOPSW fell, dropped |
+| No XMGWT, XMGST alone pulls BASET | +1.75 ns | 2.026 V (XMSNBT) | 4.8 mV | kept |
+| The same with XMSPAT 2 um | | 2.036 V (XMSNBT) | | dropped |
+
+The kept driver opens the top plates 0.43 ns ahead of the input gates at ff_hot, reads a held error of 0.055
+LSB at ss_cold (0.069 LSB before) and 0.064 LSB at ff_hot, and leaves VCM 7.6 mV below 3/4 VREF at
+the hold edges at ff_hot. Its worst device voltage is 1.71 V at ss_cold and 2.026 V at ff_hot, across XMSNBT
+of the new sink, 21 mV above the input sides' 2.005 V, so the sampler's device-voltage goal stays unmet at
+ff_hot and is no closer.
+
+The `leak` bench holds each main top plate at 0.3 to 1.5 V and each LSB node at -0.1 to 1.27 V for 300 ns
+with the switches off after a hold edge, and reads the mean current from each (extracted array, Gear):
+
+| Corner | Top plate, nA | LSB node, nA | Gate above VCM, V | Switch, kohm | Plate, pF | Tracking tau, ns |
+|---|---|---|---|---|---|---|
+| tt | 0.0042 | 0.0057 | 1.42 | 1.29 | 1.31 | 1.69 |
+| ss_cold | 0.0022 | 0.0085 | 1.29 | 1.69 | 1.50 | 2.53 |
+| ss_hot | 0.0137 | 0.0593 | 1.29 | 2.44 | 1.50 | 3.65 |
+| ff_cold | 0.0044 | 0.0105 | 1.54 | 0.76 | 1.14 | 0.87 |
+| ff_hot | 0.0146 | 0.1479 | 1.45 | 1.32 | 1.14 | 1.50 |
+| ss_hot_hv | 0.0136 | 0.0679 | 1.61 | 1.58 | 1.50 | 2.37 |
+| ff_hot_lv | 0.0146 | 0.1491 | 1.17 | 2.10 | 1.14 | 2.39 |
+
+The crossings ss_cold_hv, ff_cold_lv, ss_cold_hv_rc and ff_hot_lv_rc were not run with the kept driver.
+Before the change the lvt PMOS alone drew 165 nA at 1.5 V at ff, 125 C, 1.62 V (operating point).
+These figures come from the 1 ns step with Gear. The runs at half the step had not finished when the
+figures were written, so none of them is yet shown converged.
+
+The crossing's dnl row now reads 0.192 LSB at ff_hot_lv and 0.256 LSB at ff_hot_lv_rc (weights, extracted
+array), and 0.164 to 0.256 LSB over the five corners and six crossings. The plates' tracking time constant at ss_cold is now 2.5 ns
+(1.69 kohm on 1.50 pF, `leak`), against 9.4 ns before (6.29 kohm for the lvt pair from an operating point
+at 0.9 V at ss, -40 C, 1.62 V, on the same plate).
 
 **VCM disturbance.** The top-plate switches kick VCM by up to 1.6 mV at ff_hot for a few nanoseconds, and
 0.034 mV remain at the hold edge.
