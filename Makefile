@@ -60,7 +60,7 @@ crossings: rtl layout
 	tclsh scripts/crossings.tcl
 
 # Run transfer and timing at every corner and crossing with half the time step beside the benches' own step,
-# outside CI; HALFSTEP_BENCHES, HALFSTEP_CORNERS and HALFSTEP_JOBS narrow or widen the run
+# outside CI; HALFSTEP_CONFIG, HALFSTEP_BENCHES, HALFSTEP_CORNERS and HALFSTEP_JOBS choose another run
 halfstep: rtl layout
 	tclsh scripts/halfstep.tcl
 

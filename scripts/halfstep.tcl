@@ -9,6 +9,7 @@ set benches [expr {[info exists env(HALFSTEP_BENCHES)] ? $env(HALFSTEP_BENCHES) 
 set corners [expr {[info exists env(HALFSTEP_CORNERS)] ? $env(HALFSTEP_CORNERS)
     : [concat {tt ss_cold ss_hot ff_cold ff_hot} [corners::names]]}]
 set jobs [expr {[info exists env(HALFSTEP_JOBS)] ? $env(HALFSTEP_JOBS) : 4}]
+set config [expr {[info exists env(HALFSTEP_CONFIG)] ? $env(HALFSTEP_CONFIG) : "kei_split"}]
 set out [file join $root build halfstep]
 file delete -force $out
 file mkdir $out
@@ -47,7 +48,7 @@ foreach built {build/rtl build/layout} {
     file copy $built [file join $tree $built]
 }
 
-# Halve every tran step and step limit of each chosen deck in the tree
+# Halve every tran step and step limit of each chosen deck in the tree, or its step parameter
 foreach bench $benches {
     set deck [file join $tree bench $bench.sp]
     if {![file exists $deck]} {
@@ -57,7 +58,10 @@ foreach bench $benches {
     set count 0
     foreach line [split [corners::slurp $deck] \n] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $fields 0]] eq "tran"} {
+        if {[regexp {^\.param step = (\S+)$} $line -> value]} {
+            set line ".param step = [halve $value]"
+            incr count
+        } elseif {[string tolower [lindex $fields 0]] eq "tran" && [lindex $fields 1] ne {$&step}} {
             lset fields 1 [halve [lindex $fields 1]]
             if {[llength $fields] >= 5} {
                 lset fields 4 [halve [lindex $fields 4]]
@@ -68,16 +72,16 @@ foreach bench $benches {
         lappend lines $line
     }
     if {$count == 0} {
-        fail "bench/$bench.sp has no tran line"
+        fail "bench/$bench.sp has no tran line or step parameter to halve"
     }
     corners::spit $deck [join $lines \n]
-    puts "halfstep: bench/$bench.sp in the tree has $count tran lines at half the step"
+    puts "halfstep: bench/$bench.sp in the tree has $count steps halved"
 }
 
 # Write the configuration with the crossings into both trees
 if {[catch {
-    corners::scratch_config signoff/kei_split.toml [file join $root build halfstep full.toml]
-    corners::scratch_config signoff/kei_split.toml [file join $tree build halfstep half.toml]
+    corners::scratch_config signoff/$config.toml [file join $root build halfstep full.toml]
+    corners::scratch_config signoff/$config.toml [file join $tree build halfstep half.toml]
 } message]} {
     fail $message
 }
@@ -103,7 +107,11 @@ dict for {name channel} $runs {
         if {![regexp {^(\S+) (\S+): (.*)$} $line -> bench corner rest]} {
             continue
         }
-        foreach {match key value} [regexp -all -inline {([^\s=,]+)=([^\s,]+)} $rest] {
+        set pairs [regexp -all -inline {([^\s=,]+)=([^\s,]+)} $rest]
+        if {[llength $pairs] == 0} {
+            continue
+        }
+        foreach {match key value} $pairs {
             dict set figures $bench $corner $key $name $value
         }
         incr count
