@@ -3,6 +3,7 @@
 .include ../ip/bias.sp
 .include ../ip/refs.sp
 .include ../ip/clkgen.sp
+.include ../ip/sampler.sp
 .include ../ip/preamp.sp
 .include ../ip/latch.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -32,12 +33,19 @@ RCLK CLKS CLK 50
 Xbias VDD 0 NBIAS bias
 Xrefs VREF VCM 0 refs
 Xclkgen VDD 0 VREF CLK READY DONE CLKB TRACK TOPSW TOPSWB INSW INSWB EN CLKL clkgen
+* top-plate gate from the sampler's driver on VCM; the input sides run at the common mode and carry
+* the gates of the input switches, about 41 fF a side
+VINCM INCM 0 0.6
+Xsampler VDD 0 INSW INSWB INCM INCM GP GN TOPSW TOPSWB VCM TOPG sampler
+CGP GP 0 41f
+CGN GN 0 41f
+
 Xpreamp VDD 0 TOPN TOPP NBIAS OUTP OUTN preamp
 Xlatch VDD 0 OUTP OUTN CLKL DOUT READY latch
 
 * Main top plates as the array builds them: 16, 8, 4, 2 and 1 units, the sampling unit and the bridge to
 * 32 units of LSB array with its 36.8 fF, 1.14 pF a side besides the preamplifier. The top-plate switches
-* and the LSB reset are the array's own devices on the clock generator's phases.
+* and the LSB reset are the array's own devices, on the clock generator's phases and the sampler's top-plate gate.
 XCP9_0 TOPP BP9 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCP9_1 TOPP BP9 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCP9_2 TOPP BP9 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -104,8 +112,7 @@ XCLP_29 LP BPL sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCLP_30 LP BPL sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCLP_31 LP BPL sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 CWLP LP 0 36.8f
-XMTP TOPP TOPSW VCM 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XPTP TOPP TOPSWB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.160 as=1.160 pd=8.58 ps=8.58
+XMTP TOPP TOPG VCM 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMLP LP TOPSW 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 XCN9_0 TOPN BN9 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -174,8 +181,7 @@ XCLN_29 LN BNL sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCLN_30 LN BNL sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCLN_31 LN BNL sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 CWLN LN 0 36.8f
-XMTN TOPN TOPSW VCM 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-XPTN TOPN TOPSWB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.160 as=1.160 pd=8.58 ps=8.58
+XMTN TOPN TOPG VCM 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XPLN LN TOPSWB VREF VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Sequence, two decisions a conversion: a full-scale first decision, then the bit-9 units return to their
