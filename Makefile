@@ -51,7 +51,7 @@ check: test layout
 	    signoff run $$config || exit 1; \
 	done
 
-.PHONY: crossings offset-shares halfstep mismatch plots
+.PHONY: crossings offset-shares halfstep sine mismatch plots
 
 # Run each block's shortest bench at the crossings of the specification's ranges, outside CI
 # CROSSINGS_FLAGS=--schematic runs the schematic array in place of the extracted one, and CROSSINGS_OUT names
@@ -62,6 +62,19 @@ crossings: rtl layout
 # Run transfer and timing with half the time step beside the benches' own step, outside CI
 halfstep: rtl layout
 	tclsh scripts/halfstep.tcl
+
+# Convert a near-Nyquist sine of 64 conversions on the whole converter and fit it, outside CI
+# CORNER names a corner or crossing, METHOD gear or trap, STEP the simulator step. SINE_RERUN=yes reruns each
+# code more than 1 LSB off its fit at half the step, in a window that starts SINE_WINDOW conversions early.
+CORNER ?= tt
+METHOD ?= gear
+STEP ?= 1n
+SINE_RERUN ?= no
+SINE_WINDOW ?= 3
+
+sine: rtl layout
+	CORNER=$(CORNER) METHOD=$(METHOD) STEP=$(STEP) SINE_RERUN=$(SINE_RERUN) SINE_WINDOW=$(SINE_WINDOW) \
+	    tclsh scripts/sine.tcl
 
 # Split the offset sigma into the shares of the preamplifier pair, its loads and the latch, outside CI
 offset-shares:
