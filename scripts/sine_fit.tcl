@@ -79,36 +79,67 @@ for {set k 0} {$k < $points} {incr k} {
     }
 }
 
-# Solve the normal equations for cosine, sine and offset at the known frequency
-set pi [expr {acos(-1.0)}]
-set matrix {{0.0 0.0 0.0 0.0} {0.0 0.0 0.0 0.0} {0.0 0.0 0.0 0.0}}
-for {set k 0} {$k < $points} {incr k} {
-    set angle [expr {2.0 * $pi * $cycles * $k / $points}]
-    set row [list [expr {cos($angle)}] [expr {sin($angle)}] 1.0]
-    set code [dict get $codes $k]
+# Fit cosine, sine and offset at the known frequency by the normal equations
+proc fit_sine {codes cycles points} {
+    set pi [expr {acos(-1.0)}]
+    set matrix {{0.0 0.0 0.0 0.0} {0.0 0.0 0.0 0.0} {0.0 0.0 0.0 0.0}}
+    for {set k 0} {$k < $points} {incr k} {
+        set angle [expr {2.0 * $pi * $cycles * $k / $points}]
+        set row [list [expr {cos($angle)}] [expr {sin($angle)}] 1.0]
+        set code [lindex $codes $k]
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lset matrix $i 3 [expr {[lindex $matrix $i 3] + [lindex $row $i] * $code}]
+        }
+    }
     for {set i 0} {$i < 3} {incr i} {
+        set pivot [lindex $matrix $i $i]
+        if {abs($pivot) < 1e-9} {
+            fail "the fit is singular"
+        }
         for {set j 0} {$j < 3} {incr j} {
-            lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            if {$j == $i} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $j $i] / $pivot}]
+            for {set column 0} {$column < 4} {incr column} {
+                lset matrix $j $column [expr {[lindex $matrix $j $column] - $factor * [lindex $matrix $i $column]}]
+            }
         }
-        lset matrix $i 3 [expr {[lindex $matrix $i 3] + [lindex $row $i] * $code}]
     }
+    return [lmap i {0 1 2} {expr {[lindex $matrix $i 3] / [lindex $matrix $i $i]}}]
 }
-for {set i 0} {$i < 3} {incr i} {
-    set pivot [lindex $matrix $i $i]
-    if {abs($pivot) < 1e-9} {
-        fail "the fit is singular"
+
+# Return the fitted value of every conversion
+proc fitted_values {fit cycles points} {
+    lassign $fit a b offset
+    set pi [expr {acos(-1.0)}]
+    set values {}
+    for {set k 0} {$k < $points} {incr k} {
+        set angle [expr {2.0 * $pi * $cycles * $k / $points}]
+        lappend values [expr {$a * cos($angle) + $b * sin($angle) + $offset}]
     }
-    for {set j 0} {$j < 3} {incr j} {
-        if {$j == $i} {
-            continue
-        }
-        set factor [expr {[lindex $matrix $j $i] / $pivot}]
-        for {set column 0} {$column < 4} {incr column} {
-            lset matrix $j $column [expr {[lindex $matrix $j $column] - $factor * [lindex $matrix $i $column]}]
-        }
-    }
+    return $values
 }
-lassign [lmap i {0 1 2} {expr {[lindex $matrix $i 3] / [lindex $matrix $i $i]}}] a b offset
+
+# Return the SNDR of a record against its own fit
+proc sndr {codes fit cycles points} {
+    lassign $fit a b
+    set squares 0.0
+    foreach code $codes value [fitted_values $fit $cycles $points] {
+        set squares [expr {$squares + ($code - $value) ** 2}]
+    }
+    if {$squares == 0.0} {
+        fail "the record fits exactly, which no quantised sine does"
+    }
+    return [expr {10.0 * log10(($a * $a + $b * $b) / 2.0 / ($squares / $points))}]
+}
+
+set record [lmap k [lsort -integer [dict keys $codes]] {dict get $codes $k}]
+set fit [fit_sine $record $cycles $points]
+lassign $fit a b offset
 set amplitude [expr {hypot($a, $b)}]
 if {$amplitude < 1.0} {
     fail "the fitted amplitude is [format %.3f $amplitude] LSB, so the record holds no sine"
@@ -120,10 +151,8 @@ set squares 0.0
 set worst 0.0
 set worst_index 0
 set outliers 0
-for {set k 0} {$k < $points} {incr k} {
-    set angle [expr {2.0 * $pi * $cycles * $k / $points}]
-    set fitted [expr {$a * cos($angle) + $b * sin($angle) + $offset}]
-    set code [dict get $codes $k]
+set k 0
+foreach code $record fitted [fitted_values $fit $cycles $points] {
     set error [expr {$code - $fitted}]
     set squares [expr {$squares + $error * $error}]
     set mark ""
@@ -136,16 +165,23 @@ for {set k 0} {$k < $points} {incr k} {
         set worst_index $k
     }
     puts [format "  %10d  %4d  %7.2f  %+9.3f%s" $k $code $fitted $error $mark]
+    incr k
 }
-set rms [expr {sqrt($squares / $points)}]
-if {$rms == 0.0} {
-    fail "the record fits exactly, which no quantised sine does"
-}
+
+# Quantise the fitted sine ideally, for the SNDR that a short record allows with these very samples
+# With 64 points the quantisation error of an ideal converter varies by about 3 dB of SNDR as the sine moves
+# by a fraction of an LSB or of its sample spacing, so records are compared through this figure.
+set ideal [lmap value [fitted_values $fit $cycles $points] {expr {min(1023, max(0, int(floor($value + 0.5))))}}]
+set ideal_sndr [sndr $ideal [fit_sine $ideal $cycles $points] $cycles $points]
+set record_sndr [sndr $record $fit $cycles $points]
+
 puts [format "amplitude_lsb = %.3f" $amplitude]
 puts [format "offset_lsb = %.3f" [expr {$offset - 512.0}]]
 puts [format "worst_conversion = %d" $worst_index]
 puts [format "worst_error_lsb = %+.3f" $worst]
 puts [format "max_error_lsb = %.3f" [expr {abs($worst)}]]
-puts [format "rms_error_lsb = %.4f" $rms]
+puts [format "rms_error_lsb = %.4f" [expr {sqrt($squares / $points)}]]
 puts [format "outliers = %d" $outliers]
-puts [format "sndr_db = %.2f" [expr {10.0 * log10($amplitude * $amplitude / 2.0 / ($rms * $rms))}]]
+puts [format "sndr_db = %.2f" $record_sndr]
+puts [format "ideal_sndr_db = %.2f" $ideal_sndr]
+puts [format "sndr_loss_db = %.2f" [expr {$ideal_sndr - $record_sndr}]]

@@ -25,19 +25,22 @@ proc expect_figures {name file expected} {
     report $name [expr {[llength $problems] == 0}] [join $problems "; "]
 }
 
-# The ideal record's SNDR and errors come from an independent least-squares fit of the same 64 codes.
+# The ideal record's SNDR and errors, and the SNDR of each fitted sine quantised again by an ideal 10-bit
+# quantiser, come from an independent least-squares fit of the same 64 codes.
 # Moving one code by d moves its own error by d (1 - 3/64), because each of the fit's three columns
 # spreads 1/64 or 2/64 of it over the coherent record.
 puts "test_sine_fit: known answers"
 expect_figures "ideal 10-bit sine, 31 cycles in 64" ideal.txt {
     sndr_db 62.36 0.01 rms_error_lsb 0.2606 0.0005 max_error_lsb 0.507 0.001
-    worst_conversion 20 0 outliers 0 0 amplitude_lsb 483.273 0.001
+    worst_conversion 20 0 outliers 0 0 amplitude_lsb 483.273 0.001 ideal_sndr_db 62.51 0.01
 }
 expect_figures "conversion 20 moved 8 codes up" moved_up.txt {
     worst_conversion 20 0 worst_error_lsb 7.118 0.001 outliers 1 0 sndr_db 51.15 0.01
+    ideal_sndr_db 62.17 0.01 sndr_loss_db 11.01 0.02
 }
 expect_figures "conversion 41 moved 8 codes down" moved_down.txt {
     worst_conversion 41 0 worst_error_lsb -7.767 0.001 outliers 1 0 sndr_db 50.44 0.01
+    ideal_sndr_db 61.90 0.01 sndr_loss_db 11.47 0.02
 }
 
 puts "test_sine_fit: inputs that must fail"
