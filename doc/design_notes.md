@@ -334,6 +334,44 @@ At ss_hot all 16 codes agree. At tt one code of 16 differs by one: -0.22 V read 
 first run of the same comparison (commit bfe8e32, before the sampler repair) read 418 there with both steps
 and flipped -0.3667 V instead (355 and 356, 0.06 LSB from the ideal code edge). The benches' 1 ns step stands.
 
+### Sine at a crossing
+
+`make sine` converts a coherent near-Nyquist sine on the whole converter with the extracted array
+(bench/sine.sp) and fits it at its known frequency (scripts/sine_fit.tcl). The sine has 31 cycles in 64
+conversions (484.375 kHz at 1 MS/s) and a peak of 1.1328 V differential (-0.5 dBFS). The clock stays high until
+12.5 us, so the first hold edge comes after VCM has settled. Choose the corner or crossing with `CORNER`, the
+integration with `METHOD` (gear or trap) and the step with `STEP`. `SINE_RERUN=yes` then reruns every code
+more than 1 LSB off its fit at half the step, from three conversions ahead, and an outlier counts only if the
+rerun converts it the same.
+
+The transient has no device noise, so the SNDR is that of the codes alone. A record of 64 points also holds
+only 64 quantisation errors, and an ideal 10-bit converter reads between 60.4 and 63.3 dB on this sine as it
+moves by a fraction of an LSB or of the sample spacing. Every record is therefore given beside the SNDR of its
+own fitted sine through an ideal quantiser (in parentheses).
+
+The runs below used the circuits of commit 6f57f5d (bench at commit 1e3c03a), through `signoff sim` at one
+ngspice process a run. The time is the deck's `rusage totalcputime`, which ngspice 45 prints as elapsed time
+and which matched the user time within 2 % in a short run.
+
+| Corner | Method, step | SNDR (ideal) | Largest error | RMS error | Codes over 1 LSB | Half-step rerun | Time |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hv_rc | Gear, 1 ns | 61.25 dB (61.66 dB) | 0.618 LSB | 0.296 LSB | none | none needed | 3240 s |
+| tt | Gear, 1 ns | 63.10 dB (63.23 dB) | 0.533 LSB | 0.239 LSB | none | none needed | 3039 s |
+| ss_cold_hv_rc | trapezoidal, 1 ns | not finished | | | | | |
+| tt | trapezoidal, 1 ns | not finished | | | | | |
+
+The goal of an SNDR at ss_cold_hv_rc within 0.5 dB of tt's with Gear at 1 ns is not met: the two read
+61.25 dB and 63.10 dB, 1.85 dB apart. The gap lies in the quantisation of the two records and not in the
+circuit. Each record reads within 0.42 dB (ss_cold_hv_rc) and 0.14 dB (tt) of an ideal quantiser on its
+own fitted sine, and the fits differ by only 0.09 LSB of amplitude and 0.13 LSB of offset, which is enough
+to move an ideal converter's SNDR by more than 1.5 dB on 64 points. Every Gear code lies within 0.62 LSB of
+its fit, so no conversion needed a rerun, but the Gear records have not yet been repeated whole at 0.5 ns.
+
+**A vector named after a node hid the node.** The first short run of the deck stopped at the second
+conversion with "VALID of conversion 1 was not read". The control section had stored the valid flag in a
+vector called `valid`, which replaced the node vector v(valid) for every later `meas`. The flag is now
+called `good`.
+
 ## Sign-off configuration
 
 **Goals on bench figures were never judged.** The first goals on the latch, sampler and settling figures
