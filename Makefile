@@ -65,15 +65,17 @@ halfstep: rtl layout
 
 # Convert a near-Nyquist sine of 64 conversions on the whole converter and fit it, outside CI
 # CORNER names a corner or crossing, METHOD gear or trap, STEP the simulator step. SINE_RERUN=yes reruns each
-# code more than 1 LSB off its fit at half the step, in a window that starts SINE_WINDOW conversions early.
+# code more than 1 LSB off its fit at half the step, in a window that starts SINE_WINDOW conversions early,
+# with SINE_JOBS windows at once.
 CORNER ?= tt
 METHOD ?= gear
 STEP ?= 1n
 SINE_RERUN ?= no
 SINE_WINDOW ?= 3
+SINE_JOBS ?= 2
 
 sine: rtl layout
-	CORNER=$(CORNER) METHOD=$(METHOD) STEP=$(STEP) SINE_RERUN=$(SINE_RERUN) SINE_WINDOW=$(SINE_WINDOW) \
+	CORNER=$(CORNER) METHOD=$(METHOD) STEP=$(STEP) SINE_RERUN=$(SINE_RERUN) SINE_WINDOW=$(SINE_WINDOW) SINE_JOBS=$(SINE_JOBS) \
 	    tclsh scripts/sine.tcl
 
 # Split the offset sigma into the shares of the preamplifier pair, its loads and the latch, outside CI

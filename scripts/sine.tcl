@@ -23,6 +23,7 @@ set method [setting METHOD gear]
 set step [setting STEP 1n]
 set rerun [setting SINE_RERUN no]
 set window [setting SINE_WINDOW 3]
+set jobs [setting SINE_JOBS 2]
 if {$method ni {gear trap}} {
     fail "METHOD must be gear or trap, not '$method'"
 }
@@ -159,7 +160,7 @@ foreach {index code fitted error} $outliers {
 set folder $out/half
 file delete -force $folder
 file mkdir $folder
-simulate $folder $extra $benches $corner 2
+simulate $folder $extra $benches $corner $jobs
 set whole [read_codes $out/codes.txt]
 puts "sine: outliers of $corner, $method, $step rerun at $half from $window conversions ahead"
 puts "  conversion  code  fitted  error_lsb  half_step_code  verdict"
