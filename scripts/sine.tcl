@@ -147,31 +147,45 @@ if {[llength $outliers] == 0} {
     puts "sine: no code of $out is more than 1 LSB off its fit, so nothing is rerun"
     exit 0
 }
-set extra ""
-set benches {}
+# Join windows that would overlap or touch, so a group of outliers shares one rerun
 set windows {}
 foreach {index code fitted error} $outliers {
     set first [expr {max(0, $index - $window)}]
-    set name sine_$index
-    set deck [scratch_deck $out/half_$index $method $half $first [expr {$index - $first + 1}]]
+    if {[llength $windows] > 0 && $first <= [lindex $windows end 1] + 1} {
+        lset windows end 1 $index
+    } else {
+        lappend windows [list $first $index]
+    }
+}
+set extra ""
+set benches {}
+set owner [dict create]
+foreach span $windows {
+    lassign $span first last
+    set name sine_$first
+    set deck [scratch_deck $out/half_$first $method $half $first [expr {$last - $first + 1}]]
     append extra [bench_stanza $name $deck]
     lappend benches $name
+    for {set index $first} {$index <= $last} {incr index} {
+        dict set owner $index $name
+    }
 }
 set folder $out/half
 file delete -force $folder
 file mkdir $folder
 simulate $folder $extra $benches $corner $jobs
-set whole [read_codes $out/codes.txt]
 puts "sine: outliers of $corner, $method, $step rerun at $half from $window conversions ahead"
-puts "  conversion  code  fitted  error_lsb  half_step_code  verdict"
+puts "  conversion  code  fitted  error_lsb  half_step_code  half_step_error_lsb  verdict"
 foreach {index code fitted error} $outliers {
-    set path [run_file $folder sine_$index codes.txt]
-    set rerun_codes [read_codes $path]
+    set name [dict get $owner $index]
+    set rerun_codes [read_codes [run_file $folder $name codes.txt]]
     if {![dict exists $rerun_codes $index]} {
-        fail "the rerun of conversion $index has no code for it"
+        fail "the rerun $name has no code for conversion $index"
     }
     lassign [dict get $rerun_codes $index] again valid
     set verdict [expr {$again == $code ? "kept, the circuit's" : "moved, the numerics'"}]
-    puts [format "  %10d  %4d  %6.2f  %9.2f  %14d  %s" $index $code $fitted $error $again $verdict]
-    puts "  ngspice rusage of the rerun of $index: [rusage_seconds $folder sine_$index] s"
+    puts [format "  %10d  %4d  %6.2f  %9.2f  %14d  %19.2f  %s" $index $code $fitted $error $again [expr {$again - $fitted}] $verdict]
+}
+foreach name $benches {
+    puts "sine: ngspice rusage of $name: [rusage_seconds $folder $name] s"
 }
