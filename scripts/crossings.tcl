@@ -8,7 +8,7 @@ source [file join $root scripts corners.tcl]
 
 # Shortest bench of each block, by configuration, and the extra timing corners
 set runs {
-    kei_split {transfer timing noise startup sampler} crossings
+    kei_split {transfer timing noise startup sampler comparator leak} crossings
     kei_split {timing} {tt ff_cold ff_hot}
     split_dac {weights} crossings
 }
