@@ -214,3 +214,72 @@ Cases of the review of the drawn-array and model work
        READY pulses each.
      - flow bench, 25.0 uW (186 uW with a free-running READY).
 
+
+Cases of the review of the work beyond the specification
+--------------------------------------------------------
+
+B1 and B2 came from the landed converter's crossing runs, B3 to B7 from a review of the plan for the offset
+trim and power-down, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The transfer bench at ss, -40 C, 1.98 V and low passives read 1.2 LSB, with the latch deciding bit 2
+       against 25 to 34 mV, while the latch bench decided every case.
+     - serious
+     - The numerics, not the circuit. With the trapezoidal rule, one code moved at the 1 ns step and
+       another at 0.5 ns. The converter benches integrate with Gear, which reads all 16 codes the same at
+       1 ns and 0.5 ns there (0.8 LSB, agreement 0). A comparator bench drives the latch from the
+       preamplifier on floating top plates, through the clock generator's own self-timed loop.
+     - ``make halfstep`` at every corner and crossing, ``make crossings``, ``make sine``, and the
+       comparator bench at every corner with goals of 0 wrong decisions and 0.1 LSB of kick.
+   * - B2
+     - A top plate 0.55 V above VCM leaked about 45 nA through the lvt PMOS of its switch at ff, 125 C,
+       1.62 V, and the drawn array's DNL read 0.78 LSB.
+     - serious
+     - Each top-plate switch is a single NMOS whose gate TOPG a driver in the sampler bootstraps on VCM
+       while tracking and grounds while converting, so its Vgs stays at or below -0.3 V for any plate
+       voltage. Both switches share the driver, because both sources sit at VCM. The LSB reset devices
+       keep their gates, whose leak reads a hundredth of their budget.
+     - leak bench at every corner with goals of 0.5 nA a top plate and 16 nA an LSB node, the sampler
+       bench's goal on the top plates opening ahead of the input gates, and split_dac's dnl row at the
+       crossings (``make crossings``).
+   * - B3
+     - A power-down that turns off only the bias, the preamplifier and the divider leaves the latch, the
+       loop and the drivers switching on a running clock.
+     - serious
+     - Not built. Power-down is later work, and the fix (PD holds the clock generator in its hold state
+       and opens the start-up leg) belongs to it.
+     - ``power_down`` on the pending list.
+   * - B4
+     - On waking, conversions finish before VCM and the bias are back, and VALID marks codes more than
+       2 LSB off.
+     - serious
+     - Not built, for the same reason. The divider is to open at both ends so VCM holds, and VALID is to
+       stay low until the bias and VCM are back.
+     - ``power_down`` on the pending list.
+   * - B5
+     - Trim capacitors that rest like their LSB arrays lower the code on both sides, and a P-side trim
+       from VREF to ground takes LP to -0.33 V.
+     - serious
+     - Not built. The offset trim is later work. Every trim capacitor is to rest at ground and step to
+       VREF, on LN to raise the code and on LP to lower it.
+     - ``offset_trim`` on the pending list.
+   * - B6
+     - A trim search on the code resolves the offset only to its one-LSB bin and parks zero on the code
+       edge.
+     - serious
+     - Not built. The search is to apply the ideal 511 to 512 edge and decide each bit on 16 conversions.
+     - ``offset_trim`` on the pending list.
+   * - B7
+     - A trim search on transistors over 30 seeds at every corner costs at least 150 CPU-minutes.
+     - minor
+     - Not built. CI is to measure each trim unit's step on transistors and run the search on the model.
+     - ``offset_trim`` on the pending list.

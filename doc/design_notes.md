@@ -234,7 +234,7 @@ converter the latch clock waits for the settling delay after each DAC step, so t
 then decides correctly (latch bench, schematic, five corners). The RC timer is longer than that at the slow
 corners, where the preamplifier is slowest.
 
-**Wrong decisions at ss, -40 C, 1.98 V (unmet at that crossing).** The transfer bench read 1.2 LSB at
+**Wrong decisions at ss, -40 C, 1.98 V (the trapezoidal rule's, see Time step).** The transfer bench read 1.2 LSB at
 ss_cold_hv, with -0.8067 V and +0.66 V each one code low. A scratch run at that crossing, with the 8/0.7
 top-plate switch tried at the time (see Array and references), that converted +0.22 V, -0.8067 V three
 times, -0.5133 V and +0.66 V three times read -0.5133 V as 291 against 293.4 on the fitted line, while tt
@@ -247,8 +247,9 @@ way. LN was already 45 mV below LP when the latch clock was a fifth of the way u
 in that scratch run: equal inverters on LP and LN ahead of a NOR for READY, in place of the NAND that loads
 LP and LN unequally, and removing the preamplifier's output clamp. With the inverters, the transfer bench at
 ss_cold_hv then read -0.0733 V three codes high (484 against 481.2, 2.8 LSB), again a wrong bit-2 decision,
-against about 34 mV at the latch inputs. Neither change removes the cause, so the latch is kept as it was,
-and the crossing stays on the pending list with the 1.2 LSB of the bench order. The latch bench alone decides every case correctly at ss_cold_hv (dout lead 0.51 ns), so the
+against about 34 mV at the latch inputs. Neither change removes the cause, so the latch is kept as it was.
+The cause was later found in the simulator: with Gear integration every code at that crossing reads the
+same at 1 ns and 0.5 ns (Time step). The latch bench alone decides every case correctly at ss_cold_hv (dout lead 0.51 ns), so the
 cause lies in the latch's drive from the preamplifier inside the converter, where its input common mode is
 about 1.6 V and the latch clock pulls both preamplifier outputs down by 0.35 V.
 
@@ -448,6 +449,29 @@ At ss_hot all 16 codes agree. At tt one code of 16 differs by one: -0.22 V read 
 first run of the same comparison (commit bfe8e32, before the sampler repair) read 418 there with both steps
 and flipped -0.3667 V instead (355 and 356, 0.06 LSB from the ideal code edge). The benches' 1 ns step stands.
 
+That comparison ran with the trapezoidal rule, which the converter benches then used.
+
+### Trapezoidal rule and Gear
+
+**Codes moved with the integration method at ss, -40 C, 1.98 V.** The transfer bench read 1.2 LSB at that
+crossing with low passives (ss_cold_hv_rc), where the latch seemed to decide bit 2 the wrong way (see
+Comparator). Four runs of the same transfer bench there, on the extracted array with the circuits of commit
+83cb343 (before the top-plate gate driver), settle it:
+
+| Method, step | Error after the fit | Model against transistors | Codes that differ from Gear at 1 ns | ngspice time |
+|---|---|---|---|---|
+| trapezoidal, 1 ns | 1.2 LSB | 1 code | +0.66 V reads 793, not 794 | 906 s |
+| trapezoidal, 0.5 ns | 0.8 LSB | 1 code | +0.0733 V reads 543, not 544 | 1086 s |
+| Gear, 1 ns | 0.8 LSB | 0 | | 1150 s |
+| Gear, 0.5 ns | 0.8 LSB | 0 | none of 16 | 1369 s |
+
+The trapezoidal rule moved a different code at each step, while Gear read all 16 codes the same at both
+steps and equal to the model's. The top plates float during a conversion, and the trapezoidal rule rings on
+a floating node. The wrong decisions at that crossing were therefore the simulator's and not the
+circuit's. The transfer, timing, power and start-up benches now integrate with Gear, like the sampler and
+the model's array run. The four runs shared the cores with other work, so their times compare only roughly.
+Gear costs about a quarter more than the trapezoidal rule at the same step.
+
 ### Sine at a crossing
 
 `make sine` converts a coherent near-Nyquist sine on the whole converter with the extracted array
@@ -500,6 +524,16 @@ named the bench figures directly (`latch.wrong_decisions`), and `signoff run` st
 measured no figure", because a goal sees only the figures of a run's rows and a bench that no row uses is not
 run at all. Each figure now has a row of the project's own with the same bound and `stretch = true`, and the
 goals bound the rows' figures (`spec.dac_residual`). CI at commit 6f57f5d judged all eight.
+
+**A step set from the command line did not reach the deck.** `signoff sim --at step=0.5n` writes its
+`.param step=0.5n` ahead of the deck, and a deck that sets `.param step = 1n` itself then runs at 1 ns,
+because ngspice keeps the later definition (a two-line deck confirms it). `make halfstep` therefore halves
+the step in copies of the decks, in a copy of the project, and never through `--at`.
+
+**The transfer bench ran out of its 30 minutes.** A half-step run of the transfer bench at tt, started while
+ten simulations shared the eight cores, was stopped by its `minutes = 30` limit and printed nothing. The
+scratch configurations of the runs outside CI (`make crossings`, `make halfstep`, `make sine`) give the long
+benches two hours of wall time, and the sine deck ten. CI runs one simulation a core and keeps the 30 minutes.
 
 ## Crossings
 
