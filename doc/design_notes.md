@@ -357,7 +357,7 @@ and which matched the user time within 2 % in a short run.
 |---|---|---|---|---|---|---|---|
 | ss_cold_hv_rc | Gear, 1 ns | 61.25 dB (61.66 dB) | 0.618 LSB | 0.296 LSB | none | none needed | 3240 s |
 | tt | Gear, 1 ns | 63.10 dB (63.23 dB) | 0.533 LSB | 0.239 LSB | none | none needed | 3039 s |
-| ss_cold_hv_rc | trapezoidal, 1 ns | 56.01 dB (62.47 dB) | 2.823 LSB | 0.542 LSB | 40 (+1.10), 50 (-2.82), 61 (-1.99) | 40 reads 637 (+0.10), the Gear code; 50 and 61 still running | 2846 s |
+| ss_cold_hv_rc | trapezoidal, 1 ns | 56.01 dB (62.47 dB) | 2.823 LSB | 0.542 LSB | 40 (+1.10), 50 (-2.82), 61 (-1.99) | 40 reads 637 (+0.10), 50 reads 970 (+0.18), 61 reads 159 (+0.01), the Gear codes | 2846 s |
 | tt | trapezoidal, 1 ns | 59.99 dB (63.04 dB) | 1.619 LSB | 0.342 LSB | 4 (+1.62) | 4 reads 574 (-0.38), the Gear code | 2677 s |
 
 The goal of an SNDR at ss_cold_hv_rc within 0.5 dB of tt's with Gear at 1 ns is not met: the two read
@@ -365,14 +365,17 @@ The goal of an SNDR at ss_cold_hv_rc within 0.5 dB of tt's with Gear at 1 ns is 
 circuit. Each record reads within 0.42 dB (ss_cold_hv_rc) and 0.14 dB (tt) of an ideal quantiser on its
 own fitted sine, and the fits differ by only 0.09 LSB of amplitude and 0.13 LSB of offset, which is enough
 to move an ideal converter's SNDR by more than 1.5 dB on 64 points. Every Gear code lies within 0.62 LSB of
-its fit, so no conversion needed a rerun, but the Gear records have not yet been repeated whole at 0.5 ns.
+its fit, so no conversion needed a rerun. The Gear records have not been repeated whole at 0.5 ns. Windows
+of four conversions at 0.5 ns with Gear read the same codes as the whole record at 1 ns: conversions 0 to 3
+at ss_cold_hv_rc (754, 313, 668, 402, with the largest error of the record at conversion 1). The same check
+at tt around its largest error (conversions 49 to 52) had not finished when this was written.
 
 With the trapezoidal rule at 1 ns the same deck loses 6.46 dB against its ideal quantiser at ss_cold_hv_rc
 and 3.05 dB at tt. Against the Gear record of the same corner, four codes of 64 differ at ss_cold_hv_rc
 (conversion 50 by 3 codes, 61 by 2, 1 and 40 by 1) and four at tt (conversion 4 by 2 codes, 32, 39 and 55
-by 1). Every rerun at 0.5 ns so far read the outlier back at the Gear
-code and within 0.4 LSB of the fit, so these outliers are the trapezoidal rule's and not the circuit's, and
-none counts. The windows of ss_cold_hv_rc conversions 50 and 61 had not finished when this was written.
+by 1). Every rerun at 0.5 ns read the outlier back at the Gear code and
+within 0.4 LSB of the fit, so all four outliers are the trapezoidal rule's and not the circuit's, and none
+counts. Each window of four conversions took 304 to 360 s.
 
 **A vector named after a node hid the node.** The first short run of the deck stopped at the second
 conversion with "VALID of conversion 1 was not read". The control section had stored the valid flag in a
