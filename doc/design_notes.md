@@ -367,8 +367,8 @@ own fitted sine, and the fits differ by only 0.09 LSB of amplitude and 0.13 LSB 
 to move an ideal converter's SNDR by more than 1.5 dB on 64 points. Every Gear code lies within 0.62 LSB of
 its fit, so no conversion needed a rerun. The Gear records have not been repeated whole at 0.5 ns. Windows
 of four conversions at 0.5 ns with Gear read the same codes as the whole record at 1 ns: conversions 0 to 3
-at ss_cold_hv_rc (754, 313, 668, 402, with the largest error of the record at conversion 1). The same check
-at tt around its largest error (conversions 49 to 52) had not finished when this was written.
+at ss_cold_hv_rc (754, 313, 668, 402, with the largest error of the record at conversion 1) and conversions
+49 to 52 at tt (71, 970, 41, 992, with its largest error at conversion 52).
 
 With the trapezoidal rule at 1 ns the same deck loses 6.46 dB against its ideal quantiser at ss_cold_hv_rc
 and 3.05 dB at tt. Against the Gear record of the same corner, four codes of 64 differ at ss_cold_hv_rc
