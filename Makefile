@@ -55,7 +55,8 @@ check: test layout
 
 # Run each block's shortest bench at the crossings of the specification's ranges, outside CI
 # CROSSINGS_FLAGS=--schematic runs the schematic array in place of the extracted one, CROSSINGS_OUT names
-# another run folder, and CROSSINGS_BENCHES keeps only the benches that it names.
+# another run folder, and CROSSINGS_BENCHES and CROSSINGS_CORNERS keep only the benches and crossings that
+# they name.
 crossings: rtl layout
 	tclsh scripts/crossings.tcl
 

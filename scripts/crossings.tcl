@@ -13,8 +13,9 @@ set runs {
     split_dac {weights} crossings
 }
 
-# CROSSINGS_BENCHES keeps only the benches that it names, for a rerun of some of them
+# CROSSINGS_BENCHES and CROSSINGS_CORNERS keep only the benches and crossings that they name, for a rerun
 set only [expr {[info exists env(CROSSINGS_BENCHES)] ? $env(CROSSINGS_BENCHES) : ""}]
+set picked [expr {[info exists env(CROSSINGS_CORNERS)] ? $env(CROSSINGS_CORNERS) : [corners::names]}]
 set jobs [expr {[info exists env(CROSSINGS_JOBS)] ? $env(CROSSINGS_JOBS) : 4}]
 set flags [expr {[info exists env(CROSSINGS_FLAGS)] ? $env(CROSSINGS_FLAGS) : ""}]
 set out [expr {[info exists env(CROSSINGS_OUT)] ? $env(CROSSINGS_OUT) : "build/crossings"}]
@@ -36,7 +37,7 @@ set index 0
 set summary {}
 foreach {config benches corners} $runs {
     if {$corners eq "crossings"} {
-        set corners [corners::names]
+        set corners $picked
     }
     if {$only ne ""} {
         set benches [lmap bench $benches {expr {$bench in $only ? $bench : [continue]}}]
