@@ -109,6 +109,17 @@ switch is therefore a single NMOS whose gate rides about 0.8 VDD above the input
 simulated at each corner by the model bench, moves by 7 ps over 0 to 1.2 V at tt, and the sampler's share of
 the SNDR budget is below what a 4096-point record resolves (under 30 uV).
 
+**Top-plate switches.** While the converter decides, each top plate floats between 0.3 and 1.5 V and must
+hold its charge for up to 300 ns. A PMOS switch to VCM whose gate sits at VDD while off comes within a
+threshold of conducting when a plate nears 1.5 V at 1.62 V, and at fast process and 125 C it drew about
+45 nA, enough to read the drawn array's DNL at 0.78 LSB. Each top-plate switch is therefore a single NMOS
+whose gate is grounded while converting, so its gate-source voltage stays at or below -0.3 V for any plate
+voltage. While tracking, a third bootstrapped driver in the sampler lifts the gate to about VCM plus 0.8 VDD,
+which also gives a lower on-resistance at ss, -40 C, 1.62 V than the PMOS had (1.7 kohm, a 2.5 ns time
+constant on the plate, leak bench). Both switches share the driver, because both sources sit at VCM. Its
+gate falls through VCM at least 0.43 ns before the input gates start to fall (sampler, ff corners), so the
+sample is still taken by the top plates.
+
 **Preamplifier and latch.** The top plates sit at 0.9 V, so the preamplifier takes an NMOS pair, whose
 mismatch constant is a third of the lvt PMOS's. The pair is 40 um by 0.5 um a device, sized for noise: the
 noise estimate is 0.19 to 0.25 mV at the top plates. The resistor loads of 24 kohm set a gain of about 9 that

@@ -536,7 +536,9 @@ the step in copies of the decks, in a copy of the project, and never through `--
 **The transfer bench ran out of its 30 minutes.** A half-step run of the transfer bench at tt, started while
 ten simulations shared the eight cores, was stopped by its `minutes = 30` limit and printed nothing. The
 scratch configurations of the runs outside CI (`make crossings`, `make halfstep`, `make sine`) give the long
-benches two hours of wall time, and the sine deck ten. CI runs one simulation a core and keeps the 30 minutes.
+benches two hours of wall time, and the sine deck ten. In CI the transfer decks then took 1523 to 1764 s
+of ngspice time a corner beside the other benches, with Gear and the top-plate gate driver, and the deck at
+ff_cold was stopped at 30 minutes. The transfer, timing and power benches now have an hour in CI.
 
 ## Crossings
 
