@@ -36,7 +36,7 @@ driver must settle its pin to a tenth of an LSB within the 500 ns of tracking.
 
 CLK drives the conversion. While it is high the converter tracks. Its falling edge opens the top-plate
 switches first, then the input switches, and only then enables the switch drivers. The ten decisions
-follow on their own timing and end at most 282.7 ns after the hold edge (ss_hot). The rising edge of CLK
+follow on their own timing and end at most 282.5 ns after the hold edge (ss_hot). The rising edge of CLK
 captures the code and DONE into the output register, and then resets the loop. A code therefore appears at the rising edge that ends its conversion and holds
 for one clock period. A conversion that has not finished by the rising edge (no bias yet, or a decision that
 never resolves) leaves DONE low, and VALID is low for that sample.
@@ -52,18 +52,18 @@ the model bench simulates at the same corner.
 
 | Figure | Limit | Result | Bench, corner, view |
 |---|---|---|---|
-| Transfer, 16 levels over plus and minus 1.1 V, after an endpoint fit | at most 2 LSB | 0.8 LSB at each corner | transfer, five corners, transistors, extracted |
+| Transfer, 16 levels over plus and minus 1.1 V, after an endpoint fit | at most 2 LSB | 0.667 (ss_cold, ss_hot) to 0.8 (tt, ff_cold, ff_hot) LSB | transfer, five corners, transistors, extracted |
 | Code at 0 V differential, unfitted | | 512 at each corner | transfer, five corners, transistors, extracted |
-| Model against transistors at the 16 levels | at most 1 LSB | 0 (ss_cold, ff_hot) to 1 (tt, ss_hot, ff_cold) code | transfer, five corners, model and transistors, extracted |
-| SNDR, -0.5 dBFS at 497.8 kHz, 1 MS/s, 4096 points | at least 58 dB (60 dB stretch) | 60.32 (ff_hot) to 60.79 (ss_cold) dB | model, five corners, extracted weights |
-| SFDR, same record | | 77.1 (ss_hot) to 84.5 (ss_cold) dB | model, five corners |
-| Systematic DNL | at most 0.6 LSB | 0.15 (tt) to 0.26 (ss_cold, ss_hot) LSB | model, five corners, extracted weights |
-| INL | at most 1 LSB (stretch) | 0.09 (tt) to 0.20 (ss_hot) LSB | model, five corners, extracted weights |
+| Model against transistors at the 16 levels | at most 1 LSB | 0 (tt, ss_cold, ss_hot) to 1 (ff_cold, ff_hot) code | transfer, five corners, model and transistors, extracted |
+| SNDR, -0.5 dBFS at 497.8 kHz, 1 MS/s, 4096 points | at least 58 dB (60 dB stretch) | 60.34 (ff_hot) to 60.83 (ss_cold) dB | model, five corners, extracted weights |
+| SFDR, same record | | 80.8 (ff_cold) to 84.1 (ss_hot) dB | model, five corners |
+| Systematic DNL | at most 0.6 LSB | 0.16 (tt) to 0.25 (ss_hot) LSB | model, five corners, extracted weights |
+| INL | at most 1 LSB (stretch) | 0.09 (tt) to 0.17 (ff_cold) LSB | model, five corners, extracted weights |
 | Comparator input-referred noise, estimate from .noise | at most 0.35 mV rms | 0.191 (ff_cold) to 0.253 (ff_hot) mV | noise, five corners, transistors |
-| Converter offset, 30 fixed-seed mismatch samples | sigma at most 3.5 mV | 2.62 mV | offset, tt, transistors, extracted |
-| Hold edge to the tenth decision | at most 450 ns | 261.5 (ss_cold), 282.7 (ss_hot) ns | timing, slow corners, transistors, extracted |
-| Shortest READY period | at least 10 ns | 24.88 (ss_cold), 27.15 (ss_hot) ns; 12.39 ns at ff_cold | timing; ff_cold from `make crossings`, extracted |
-| Analog and driver supply current at 1 MS/s | at most 100 uA | 60.1 uA | power, tt, transistors, extracted |
+| Converter offset, 30 fixed-seed mismatch samples | sigma at most 3.5 mV | 2.87 mV | offset, tt, transistors, extracted |
+| Hold edge to the tenth decision | at most 450 ns | 261.4 (ss_cold), 282.5 (ss_hot) ns | timing, slow corners, transistors, extracted |
+| Shortest READY period | at least 10 ns | 12.39 (ff_cold) to 27.12 (ss_hot) ns | timing, five corners, extracted |
+| Analog and driver supply current at 1 MS/s | at most 100 uA | 60.05 uA | power, tt, transistors, extracted |
 | Start-up, supply ramp to bias within 5 % | at most 10 us | within the 10 us ramp | startup, five corners, transistors |
 | Loop codes against the model | 0 mismatches, 1024 codes | 0 mismatches, 1024 codes | loop, Icarus, model comparator |
 | Outputs unknown after reset | 0 | 0 | reset, Icarus |
@@ -78,16 +78,22 @@ The figures that the specification leaves to the project are judged in the same 
 |---|---|---|---|
 | Wrong latch decisions, overload case included | 0 | 0 at each corner | latch |
 | DOUT settled ahead of READY | at least 0.3 ns | 0.44 (ff_cold) to 1.07 (ss_cold) ns | latch |
-| Held error of a near-Nyquist sine after a constant-delay fit | at most 0.25 LSB | 0.047 (ss_hot) to 0.069 (ss_cold) LSB | sampler |
-| Largest voltage across a sampler device | at most 1.98 V | 1.64 to 1.82 V; 2.003 (ff_cold), 2.005 (ff_hot) V, unmet | sampler |
-| DAC residual at the latch clock | at most 0.1 LSB | 0.006 (ss_cold) to 0.017 (tt) LSB | timing |
-| Lowest bottom plate after the hold edge | at least -0.3 V | -0.168 V (ss_cold) | timing |
+| Wrong decisions on floating top plates, clocked by the clock generator | 0 | 0 at each corner | comparator |
+| Preamplifier kick into the next decision | at most 0.1 LSB | 0.0002 (ss_hot) to 0.0007 (ff_cold) LSB | comparator |
+| Held error of a near-Nyquist sine after a constant-delay fit | at most 0.25 LSB | 0.053 (ss_hot) to 0.070 (ff_cold) LSB | sampler |
+| Largest voltage across a sampler device | at most 1.98 V | 1.66 to 1.87 V; 2.052 (ff_cold), 2.025 (ff_hot) V, unmet | sampler |
+| Top plates open ahead of the input gates | at least 0 ns | 0.427 (ff_cold) to 1.745 (ss_cold) ns | sampler |
+| Leak of a top plate over 0.3 to 1.5 V, switch off | at most 0.5 nA | 0.0146 nA (ff_hot) | leak |
+| Leak of an LSB node over its range, reset off | at most 16 nA | 0.148 nA (ff_hot) | leak |
+| DAC residual at the latch clock | at most 0.1 LSB | 0.0035 (ss_cold) to 0.093 (ss_hot) LSB | timing |
+| Lowest bottom plate after the hold edge | at least -0.3 V | -0.167 V (ss_cold) | timing |
 | Capture of the code ahead of the loop's clear | at least 0 ns | 3.845 ns, fast corner | flow |
 
-Three items stay open, each on the pending list with its best figure: the sampler's device voltage at fast
-process with a 1.98 V supply (2.005 V), wrong latch decisions at slow process, -40 C and 1.98 V (transfer 1.2
-LSB there, met), and a top-plate leak at fast process, 125 C and 1.62 V that reads the drawn array's DNL at
-0.78 LSB. The last two are crossings of the specification's ranges that the five corners leave out.
+Two items stay open, each on the pending list with its best figure: the sampler's device voltage wherever
+the supply is 1.98 V (2.073 V at slow process, -40 C and 1.98 V, a crossing of the specification's ranges),
+and the near-Nyquist sine on the whole converter, whose 64 points cannot show two corners within 0.5 dB of
+each other. The converter is also run at the six crossings of the specification's ranges that the five
+corners leave out (design notes, Crossings).
 
 ## Design choices
 
@@ -125,13 +131,14 @@ mismatch constant is a third of the lvt PMOS's. The pair is 40 um by 0.5 um a de
 noise estimate is 0.19 to 0.25 mV at the top plates. The resistor loads of 24 kohm set a gain of about 9 that
 tracks the constant-gm bias over corners, and two minimum diode clamps keep a full-scale residue from
 dragging the top plate through the pair's gate capacitance. The StrongARM latch takes the preamplifier's
-outputs near VDD minus 0.45 V, and an SR stage holds DOUT through the latch reset. Offset sigma is 2.62 mV
-at tt, of which the pair gives 2.06 mV and the latch 1.84 mV (offset shares, design notes).
+outputs near VDD minus 0.45 V, and an SR stage holds DOUT through the latch reset. Offset sigma is 2.87 mV
+at tt (2.62 mV with the earlier top-plate switches), of which the pair gives 2.06 mV and the latch 1.84 mV
+(offset shares, design notes).
 
 **Asynchronous loop.** The loop is clocked by READY and so takes each decision as soon as the latch resolves.
 A synchronous loop would need an internal clock of 20 MHz or more to fit ten decisions in the 500 ns low
-phase, and would give every decision the worst-case time. The ten decisions take 188 ns at tt (`make
-halfstep`) and 283 ns at ss_hot (timing) of the 500 ns low phase. DONE gates the latch clock after the tenth decision, and the output register takes DONE with the
+phase, and would give every decision the worst-case time. The ten decisions take 188 ns at tt and
+283 ns at ss_hot (timing) of the 500 ns low phase. DONE gates the latch clock after the tenth decision, and the output register takes DONE with the
 code, so an unfinished conversion is flagged instead of read as a code. The loop closes timing at 100 MHz at
 the slow and fast corners in the stock OpenROAD flow.
 
@@ -139,8 +146,8 @@ the slow and fast corners in the stock OpenROAD flow.
 and two replicas of the slowest DAC paths, a scaled MSB ground switch and a scaled PMOS switch to VREF on MIM
 units, driven like the real ones. The replicas track the switches over process, supply and temperature,
 where a bias-derived delay would shrink when hot while the switches slow down. The RC timer keeps the READY
-period at 10 ns or more at fast corners. The top plates are within 0.017 LSB of their settled value at every
-latch clock (timing, five corners).
+period at 10 ns or more at fast corners. The top plates are within 0.093 LSB of their settled value at every
+latch clock (timing, five corners, worst at ss_hot).
 
 **Layout.** The split array and its switches are drawn by a Magic script from the kit's cap_mim_m3_1 and MOS
 generators, common-centroid with a ring of dummy units, and pass Magic and KLayout DRC with no error and

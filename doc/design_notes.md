@@ -216,6 +216,14 @@ and pulled the top plate through the whole gate capacitance. Two minimum-size di
 the preamplifier's outputs now clamp the swing, the on device stays out of deep triode, and the same scratch
 run read 0.008 LSB.
 
+**The first decision at ss_hot settles less (not traced).** With the top-plate gate driver and Gear, the
+timing bench reads the first decision of the second conversion at ss_hot 0.093 LSB from its settled pass
+(CI at commit f0902d3), against 0.0085 LSB with the PMOS switches and the trapezoidal rule before. The goal
+of 0.1 LSB is still met, with 7 % to spare, and the other corners read 0.0035 (ss_cold) to 0.0099 LSB
+(ff_cold). The cause was not traced in this release. The change of integration method and the
+top-plate gate's falling edge, which ends a few nanoseconds after the hold edge at ss_hot, are the two
+candidates, and a half-step run of the timing bench at ss_hot is the next step.
+
 ## Comparator
 
 **Latch hysteresis.** The first SR latch drove a floating NMOS, and a large previous decision biased the
@@ -542,34 +550,50 @@ ff_cold was stopped at 30 minutes. The transfer, timing and power benches now ha
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block at the two crossings of the specification's ranges
-that the five corners leave out, slow process with 1.98 V, -40 C and low passives (ss_cold_hv) and fast
-process with 1.62 V, 125 C and high passives (ff_hot_lv), and the timing bench at tt, ff_cold and ff_hot. It
-works on scratch copies of the configurations, so the locked corners stay as they are.
+`make crossings` runs the shortest bench of each block at the six crossings of the specification's ranges
+that the five corners leave out: slow process at 1.98 V and fast process at 1.62 V, each at -40 C and 125 C
+with the passives on the process's side (ss_cold_hv, ss_hot_hv, ff_cold_lv, ff_hot_lv), and the two
+crossings of passives against transistors (ss_cold_hv_rc with low passives, ff_hot_lv_rc with high
+passives). It also runs the timing bench at tt, ff_cold and ff_hot. It works on scratch copies of the
+configurations, so the locked corners stay as they are. The crossings are defined once, in
+`scripts/corners.tcl`, for `make crossings`, `make halfstep` and `make sine`.
 
-### Extracted array
+### Final circuit
 
-The run below is on the extracted array at commit 0455d97 (`make crossings`).
+The runs below are on the extracted array with the top-plate gate driver and Gear in the converter benches
+(commit f0902d3, `make crossings` with `CROSSINGS_BENCHES` and `CROSSINGS_CORNERS` in three parts that shared
+the cores with a CI run). The transfer at ss_cold_hv_rc and ff_hot_lv comes from the full-step half of
+`make halfstep`, which is the same bench on the same configuration.
 
-| Bench | ss_cold_hv | ff_hot_lv |
-|---|---|---|
-| transfer, error after the fit | 1.2 LSB, zero code 512, no invalid code | 0.67 LSB, zero code 512, no invalid code |
-| timing: hold edge to the tenth decision | 139.8 ns | 266.0 ns |
-| timing: shortest READY period | 13.23 ns | 25.49 ns |
-| timing: DAC residual, lowest bottom plate | 0.020 LSB, -0.228 V | 0.062 LSB, -0.125 V |
-| noise | 0.185 mV | 0.260 mV |
-| startup | within the ramp | within the ramp |
-| sampler: held error, spread of tau | 0.067 LSB, 0.005 ns | 0.049 LSB, 0.016 ns |
-| sampler: device voltage, gate to enable | 2.003 V (unmet), 1.67 ns | 1.639 V, 2.71 ns |
-| weights: dnl | 0.195 LSB | 0.78 LSB (unmet) |
+| Bench | ss_cold_hv | ss_hot_hv | ff_cold_lv | ff_hot_lv | ss_cold_hv_rc | ff_hot_lv_rc |
+|---|---|---|---|---|---|---|
+TRANSFERROW
+| comparator: wrong decisions, kick | 0, 0.0006 LSB | 0, 0.0003 LSB | 0, 0.0007 LSB | 0, 0.0002 LSB | 0, 0.0008 LSB | 0, 0.0002 LSB |
+| comparator: READY period | 20.93 ns | 24.85 ns | 14.12 ns | 16.31 ns | 13.48 ns | 25.80 ns |
+| leak: top plate, LSB node | LEAKSSCOLDHV | 0.0136, 0.068 nA | 0.0018, 0.0025 nA | 0.0146, 0.149 nA | LEAKSSCOLDHVRC | 0.0142, 0.154 nA |
+| weights: dnl | 0.256 LSB | 0.254 LSB | 0.192 LSB | 0.192 LSB | 0.193 LSB | 0.256 LSB |
+| sampler: held error | 0.0525 LSB | 0.0515 LSB | 0.0716 LSB | 0.0648 LSB | 0.0697 LSB | 0.0500 LSB |
+| sampler: top plates open ahead of the input gates | 0.796 ns | 0.764 ns | 0.838 ns | 0.722 ns | 0.734 ns | 0.764 ns |
+| sampler: device voltage | 2.073 V (unmet) | 2.051 V (unmet) | 1.706 V | 1.666 V | 2.067 V (unmet) | 1.658 V |
+| noise | 0.187 mV | 0.248 mV | 0.195 mV | 0.257 mV | 0.185 mV | 0.260 mV |
+| startup | within the ramp | within the ramp | within the ramp | within the ramp | within the ramp | within the ramp |
 
-The timing bench at the corners gave a shortest READY period of 17.86 ns at tt, 12.39 ns at ff_cold and
-14.37 ns at ff_hot, all above the 10 ns floor under the loop's 100 MHz strobe.
+Every row that the five corners meet is met at the six crossings, except the sampler's device voltage,
+which misses wherever the supply is 1.98 V (design notes, Input sampler, and the pending list). The
+comparator reads no wrong decision at any crossing, and the wrong decisions of the transfer bench at
+ss_cold_hv_rc are gone with Gear (Time step). The dnl row reads 0.256 LSB at ff_hot_lv_rc, where the
+top-plate leak read 0.78 LSB before the top-plate gate driver. The `leak` runs at ss_cold_hv and
+ss_cold_hv_rc did not finish within 30 minutes while they shared the cores with a CI run, and are
+LEAKNOTE.
 
-The dnl row misses at ff_hot_lv through the top-plate leak described under Array and references. The transfer
-at ss_cold_hv is met in the bench order, but wrong latch decisions there read one level 2.4 LSB off in a
-scratch order with the longer top-plate switch (see Comparator). The sampler's device voltage misses at ss_cold_hv for the reason given under
-Input sampler, because the supply is 1.98 V there too. These three stay on the pending list.
+### First crossings (two crossings, before the repairs)
+
+The first run of the target covered ss_cold_hv_rc (then named ss_cold_hv) and ff_hot_lv_rc (then ff_hot_lv)
+on the extracted array at commit 0455d97, with the trapezoidal rule and the lvt PMOS top-plate switches. It
+read the transfer at 1.2 LSB and 0.67 LSB, the dnl row at 0.195 and 0.78 LSB, and the sampler's device
+voltage at 2.003 V at ss_cold_hv_rc. The timing bench gave a shortest READY period of 13.23 ns and 25.49 ns
+there, and of 17.86 ns at tt, 12.39 ns at ff_cold and 14.37 ns at ff_hot, all above the 10 ns floor under the
+loop's 100 MHz strobe.
 
 ### Schematic array
 
