@@ -247,7 +247,9 @@ trim and power-down, which are not built yet.
      - Each top-plate switch is a single NMOS whose gate TOPG a driver in the sampler bootstraps on VCM
        while tracking and grounds while converting, so its Vgs stays at or below -0.3 V for any plate
        voltage. Both switches share the driver, because both sources sit at VCM. The LSB reset devices
-       keep their gates, whose leak reads a hundredth of their budget.
+       keep their gates, whose leak reads a hundredth of their budget. The bootstrapped gate droops over
+       a tracking phase of 11 us at ff, 125 C, 1.62 V, and the first conversion after it reads wrong
+       there; that crossing stays on the pending list.
      - leak bench at every corner with goals of 0.5 nA a top plate and 16 nA an LSB node, the sampler
        bench's goal on the top plates opening ahead of the input gates, and split_dac's dnl row at the
        crossings (``make crossings``).

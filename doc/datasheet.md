@@ -89,11 +89,13 @@ The figures that the specification leaves to the project are judged in the same 
 | Lowest bottom plate after the hold edge | at least -0.3 V | -0.167 V (ss_cold) | timing |
 | Capture of the code ahead of the loop's clear | at least 0 ns | 3.845 ns, fast corner | flow |
 
-Two items stay open, each on the pending list with its best figure: the sampler's device voltage wherever
+Three items stay open, each on the pending list with its best figure: the sampler's device voltage wherever
 the supply is 1.98 V (2.073 V at slow process, -40 C and 1.98 V, a crossing of the specification's ranges),
-and the near-Nyquist sine on the whole converter, whose 64 points cannot show two corners within 0.5 dB of
+the transfer at the crossing below, and the near-Nyquist sine on the whole converter, whose 64 points cannot show two corners within 0.5 dB of
 each other. The converter is also run at the six crossings of the specification's ranges that the five
-corners leave out (design notes, Crossings).
+corners leave out (design notes, Crossings). There, at fast process, 125 C and 1.62 V, the first conversion
+after a tracking phase of 11 us reads 125.7 LSB off with VALID high, because the top-plate gate droops over so
+long a phase. Keep CLK high for no longer than the 500 ns of a 1 MHz clock until this is repaired.
 
 ## Design choices
 

@@ -288,8 +288,11 @@ should be near zero) read 0.095 mV with a 0.4 ns step and 0.016 mV with 0.2 ns, 
 0.025 LSB. With reltol = 1e-4 the offset reads 0.012 mV at tt with the 0.4 ns step. The converter benches run at the default reltol, and a
 residue of a fraction of an LSB on the floating plates is just what that tolerance leaves loose.
 
-The table gives each run on the schematic (the bench holds no drawn block), with the bench's 0.4 ns step
-and, where it was run, half of it. The residue is the settled top-plate difference of the quarter-LSB
+The table gives each run on the schematic (the bench holds no drawn block) with the lvt PMOS top-plate
+switches of that time, with the bench's 0.4 ns step and, where it was run, half of it. With the NMOS
+top-plate switches on their bootstrapped gate, CI at commit f0902d3 and `make crossings` read no wrong
+decision and a kick of 0.0002 to 0.0008 LSB at the five corners and the six crossings, so most of the kick
+below was the PMOS switches' leak between the decision and the settled reading. The residue is the settled top-plate difference of the quarter-LSB
 conversions, and the reset is the time CLKL stays low ahead of the second decision.
 
 | Corner | Wrong decisions | Kick, 0.4 ns | Kick, 0.2 ns | Gain | Quarter-LSB residue | READY period | Reset |
@@ -480,6 +483,19 @@ circuit's. The transfer, timing, power and start-up benches now integrate with G
 the model's array run. The four runs shared the cores with other work, so their times compare only roughly.
 Gear costs about a quarter more than the trapezoidal rule at the same step.
 
+### Half-step runs of the final circuit
+
+`make halfstep` ran the transfer bench at ss_cold_hv_rc and ff_hot_lv (commit f0902d3, Gear, 1 ns and
+0.5 ns, extracted array). All 16 codes agree at both steps at both crossings: 0.8 LSB after the fit at
+ss_cold_hv_rc, and the wrong first level of ff_hot_lv (see Crossings) is the same code at both steps, so
+it is the circuit's. The sampler bench agrees at both steps at ff_cold and ff_hot (device voltage 2.052 and
+2.021 to 2.026 V, top-plate lead 0.427 to 0.438 ns), and split_dac's weights bench reads the dnl row at
+0.192 LSB (ff_hot_lv) and 0.256 LSB (ff_hot_lv_rc) at both its steps. The timing bench, and the transfer at the five corners
+and the four other crossings, were not run at half the step with the final circuit, because the transfer
+deck now takes 1500 to 2400 s of ngspice time beside other work and the session's time ran out. The
+comparator bench's kick held at half its step at tt and ss_cold_hv_rc with the earlier top-plate switches
+only.
+
 ### Sine at a crossing
 
 `make sine` converts a coherent near-Nyquist sine on the whole converter with the extracted array
@@ -567,7 +583,7 @@ the cores with a CI run). The transfer at ss_cold_hv_rc and ff_hot_lv comes from
 
 | Bench | ss_cold_hv | ss_hot_hv | ff_cold_lv | ff_hot_lv | ss_cold_hv_rc | ff_hot_lv_rc |
 |---|---|---|---|---|---|---|
-TRANSFERROW
+| transfer: error after the fit, model against transistors | 0.667 LSB, 0 | 0.667 LSB, 0 | 0.8 LSB, 1 code | 125.7 LSB, 134 codes (unmet) | 0.8 LSB, 1 code | 112.5 LSB, 120 codes (unmet) |
 | comparator: wrong decisions, kick | 0, 0.0006 LSB | 0, 0.0003 LSB | 0, 0.0007 LSB | 0, 0.0002 LSB | 0, 0.0008 LSB | 0, 0.0002 LSB |
 | comparator: READY period | 20.93 ns | 24.85 ns | 14.12 ns | 16.31 ns | 13.48 ns | 25.80 ns |
 | leak: top plate, LSB node | LEAKSSCOLDHV | 0.0136, 0.068 nA | 0.0018, 0.0025 nA | 0.0146, 0.149 nA | LEAKSSCOLDHVRC | 0.0142, 0.154 nA |
@@ -578,8 +594,17 @@ TRANSFERROW
 | noise | 0.187 mV | 0.248 mV | 0.195 mV | 0.257 mV | 0.185 mV | 0.260 mV |
 | startup | within the ramp | within the ramp | within the ramp | within the ramp | within the ramp | within the ramp |
 
-Every row that the five corners meet is met at the six crossings, except the sampler's device voltage,
-which misses wherever the supply is 1.98 V (design notes, Input sampler, and the pending list). The
+Every row that the five corners meet is met at the six crossings with two exceptions. The sampler's device
+voltage misses wherever the supply is 1.98 V (Input sampler, and the pending list). The transfer misses at
+fast process, 125 C and 1.62 V with either passives, on its first level alone: -1.1 V reads 177 (ff_hot_lv)
+and 163 (ff_hot_lv_rc) against 43, with every other level on its code and VALID high, and the same code at
+0.5 ns (`make halfstep`). That conversion follows the benches' 11 us of tracking while VCM settles. The top
+plates follow VCM through that phase, but when the input steps 475 ns before the hold edge, TOPN jumps to
+1.20 V and stays there, so the top-plate switches are off by then: the gate that the driver bootstraps on
+VCM has drooped over the long tracking phase, where the 500 ns phase of a 1 MHz clock refreshes it. The
+lvt PMOS switches held their gate from a supply and had no such limit. The fix is not made in this release
+(one attempt, the driver as it stands), and the crossing stays on the pending list; a keeper that refreshes
+TOPG while tracking, or a limit on the tracking time in the datasheet, are the candidates. The
 comparator reads no wrong decision at any crossing, and the wrong decisions of the transfer bench at
 ss_cold_hv_rc are gone with Gear (Time step). The dnl row reads 0.256 LSB at ff_hot_lv_rc, where the
 top-plate leak read 0.78 LSB before the top-plate gate driver. The `leak` runs at ss_cold_hv and
