@@ -220,9 +220,9 @@ run read 0.008 LSB.
 timing bench reads the first decision of the second conversion at ss_hot 0.093 LSB from its settled pass
 (CI at commit f0902d3), against 0.0085 LSB with the PMOS switches and the trapezoidal rule before. The goal
 of 0.1 LSB is still met, with 7 % to spare, and the other corners read 0.0035 (ss_cold) to 0.0099 LSB
-(ff_cold). The cause was not traced in this release. The change of integration method and the
-top-plate gate's falling edge, which ends a few nanoseconds after the hold edge at ss_hot, are the two
-candidates, and a half-step run of the timing bench at ss_hot is the next step.
+(ff_cold). The figure holds at half the step (0.0919 LSB at 0.5 ns, `make halfstep`), so it is not the
+step. The cause was not traced in this release. The change of integration method and the top-plate gate's
+falling edge, which ends a few nanoseconds after the hold edge at ss_hot, are the two candidates.
 
 ## Comparator
 
@@ -490,9 +490,12 @@ Gear costs about a quarter more than the trapezoidal rule at the same step.
 ss_cold_hv_rc, and the wrong first level of ff_hot_lv (see Crossings) is the same code at both steps, so
 it is the circuit's. The sampler bench agrees at both steps at ff_cold and ff_hot (device voltage 2.052 and
 2.021 to 2.026 V, top-plate lead 0.427 to 0.438 ns), and split_dac's weights bench reads the dnl row at
-0.192 LSB (ff_hot_lv) and 0.256 LSB (ff_hot_lv_rc) at both its steps. The timing bench, and the transfer at the five corners
+0.192 LSB (ff_hot_lv) and 0.256 LSB (ff_hot_lv_rc) at both its steps. The timing bench holds at half its step at ss_hot and ss_cold_hv_rc (ten decisions
+in 282.53 and 282.55 ns, and 139.85 and 139.87 ns, READY period within 0.01 ns, DAC residual 0.0926 and
+0.0919 LSB, and 0.0140 and 0.0145 LSB). The timing bench at the other corners and crossings, and the
+transfer at the five corners
 and the four other crossings, were not run at half the step with the final circuit, because the transfer
-deck now takes 1500 to 2400 s of ngspice time beside other work and the session's time ran out. The
+deck now takes 1500 to 2400 s of ngspice time beside other work, and this release had no time left for it. The
 comparator bench's kick held at half its step at tt and ss_cold_hv_rc with the earlier top-plate switches
 only.
 
