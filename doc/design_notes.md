@@ -589,7 +589,7 @@ the cores with a CI run). The transfer at ss_cold_hv_rc and ff_hot_lv comes from
 | transfer: error after the fit, model against transistors | 0.667 LSB, 0 | 0.667 LSB, 0 | 0.8 LSB, 1 code | 125.7 LSB, 134 codes (unmet) | 0.8 LSB, 1 code | 112.5 LSB, 120 codes (unmet) |
 | comparator: wrong decisions, kick | 0, 0.0006 LSB | 0, 0.0003 LSB | 0, 0.0007 LSB | 0, 0.0002 LSB | 0, 0.0008 LSB | 0, 0.0002 LSB |
 | comparator: READY period | 20.93 ns | 24.85 ns | 14.12 ns | 16.31 ns | 13.48 ns | 25.80 ns |
-| leak: top plate, LSB node | LEAKSSCOLDHV | 0.0136, 0.068 nA | 0.0018, 0.0025 nA | 0.0146, 0.149 nA | LEAKSSCOLDHVRC | 0.0142, 0.154 nA |
+| leak: top plate, LSB node | 0.0022, 0.012 nA | 0.0136, 0.068 nA | 0.0018, 0.0025 nA | 0.0146, 0.149 nA | not finished | 0.0142, 0.154 nA |
 | weights: dnl | 0.256 LSB | 0.254 LSB | 0.192 LSB | 0.192 LSB | 0.193 LSB | 0.256 LSB |
 | sampler: held error | 0.0525 LSB | 0.0515 LSB | 0.0716 LSB | 0.0648 LSB | 0.0697 LSB | 0.0500 LSB |
 | sampler: top plates open ahead of the input gates | 0.796 ns | 0.764 ns | 0.838 ns | 0.722 ns | 0.734 ns | 0.764 ns |
@@ -611,8 +611,9 @@ TOPG while tracking, or a limit on the tracking time in the datasheet, are the c
 comparator reads no wrong decision at any crossing, and the wrong decisions of the transfer bench at
 ss_cold_hv_rc are gone with Gear (Time step). The dnl row reads 0.256 LSB at ff_hot_lv_rc, where the
 top-plate leak read 0.78 LSB before the top-plate gate driver. The `leak` runs at ss_cold_hv and
-ss_cold_hv_rc did not finish within 30 minutes while they shared the cores with a CI run, and are
-LEAKNOTE.
+ss_cold_hv_rc did not finish within 30 minutes while they shared the cores with a CI run. A rerun read
+0.0022 and 0.012 nA at ss_cold_hv, and the rerun at ss_cold_hv_rc had not finished when this was written
+(the leak deck takes about 1100 s of ngspice time at the cold corners).
 
 ### First crossings (two crossings, before the repairs)
 
