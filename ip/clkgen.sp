@@ -2,21 +2,28 @@
 
 .subckt clkgen VDD VSS VREF CLK READY DONE CLKB TRACK TOPSW TOPSWB INSW INSWB EN CLKL
 
-* buffer the input clock
-XMB1N CK0 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMB1P CK0 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* buffer the input clock, held high through a refresh
+* CLKB = CLK or BUSY, so a hold edge that falls during a refresh waits until the plates have settled again.
+XMB1NA CK0 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB1NB CK0 BUSY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB1PA CKM CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; twice the inverter's width, so the hold edge is as fast
+XMB1PB CK0 BUSY CKM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMB2N CLKB CK0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 ; drives the phases and the logic's clock input
 XMB2P CLKB CK0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 
-* top-plate phase, the first to open at the hold edge
-XMT1N TOPSWB CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 ; the top-plate gate's pull-downs, the LSB reset and the TOPSW inverter
-XMT1P TOPSWB CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
+* top-plate phase, the first to open at the hold edge or at a refresh
+XMT1NA TOPSWB CLKB TSM VSS sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 ; two in series as strong as the former 2.52 um inverter
+XMT1NB TSM REFB VSS VSS sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XMT1PA TOPSWB CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 ; the top-plate gate's pull-downs, the LSB reset and the TOPSW inverter
+XMT1PB TOPSWB REFB VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 XMT2N TOPSW TOPSWB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
 XMT2P TOPSW TOPSWB VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 
 * delay the clock for the input phase
-XMD1N CD1 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMD1P CD1 CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD1NA CD1 CLKB DM1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD1NB DM1 REFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD1PA CD1 CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMD1PB CD1 REFB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCD1 CD1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; about 0.4 ns a stage between the top-plate and input phases
 XMD2N CD2 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMD2P CD2 CD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -142,6 +149,53 @@ XML1PC LK0 RND VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 XML1PD LK0 RPD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XML2N CLKL LK0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; latch clock and precharge gates
 XML2P CLKL LK0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* Tracking refresh
+
+* Each bootstrapped gate leaks back toward VDD while tracking, within microseconds at 125 C and fast
+* process. After about a microsecond of tracking, and then once a microsecond, REF holds the sampler alone
+* for about 40 ns, which recharges each boost capacitor to exactly its start-of-tracking level, and lets it
+* track again. BUSY rises first and falls about 120 ns after REF, and it holds CLKB high, so the loop, the
+* drivers and EN never see a refresh. At 1 MS/s the 500 ns tracking phase ends before the first refresh.
+
+* charge the ramp while tracking
+XMRC RAMPS CK0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; off while converting, so the ramp draws nothing then
+XRRAMP RAMPS RAMP VSS sky130_fd_pr__res_high_po w=0.35 l=1850 ; 1.8 Mohm with 1 pF, about 0.95 us to the trip point at tt
+XCRAMP RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XMRE RAMP CK0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; empty while converting
+XMRD RAMP DREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; empties 1 pF in a few ns at the end of a refresh
+
+* detect the trip point
+XMW1N RTB RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, so the crowbar current on the slow ramp stays near 0.5 uA
+XMW1P RTB RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMW2N RT RTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMW2P RT RTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMW3N RTS RT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMW3P RTS RT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* stretch BUSY past the refresh
+XMBX BX RTS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XRBX BX VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500 ; 490 kohm with 300 fF, about 120 ns of settling after REF at tt
+XCBX BX VSS sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+XMB2NX BXB BX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB2PX BXB BX VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3NX BUSY BXB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3PX BUSY BXB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* REF only while BUSY is already high
+* BUSY leads REF by a gate, so a clock edge that races a refresh meets CLKB already held high.
+XMF1NA REFB RT RFM VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMF1NB RFM BUSY VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMF1PA REFB RT VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMF1PB REFB BUSY VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* end the refresh after about 40 ns
+XMG1N DR0 RT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG1P DR0 RT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRG DR0 DR1 VSS sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kohm with 300 fF, long enough for the boost capacitors to recharge at ss, -40 C
+XCG DR1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+XMG2N DREF DR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG2P DREF DR1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * estimated wire loads
 CWTOPSW TOPSW VSS 15f
