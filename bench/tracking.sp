@@ -167,6 +167,7 @@ while $direction < 2
   let low_n = 10
   let low_t = 10
   let first_refresh = -1
+  let settle_from = $&edge_at + 20n
   while refresh lt 20
     let refresh_at = -1
     meas tran refresh_at when v(xclkgen.refb)=$&half fall=$&refresh
@@ -175,6 +176,24 @@ while $direction < 2
     end
     if refresh eq 1
       let first_refresh = refresh_at
+      let busy_rise = -1
+      let busy_fall = -1
+      let ref_end = -1
+      meas tran busy_rise when v(xclkgen.busy)=$&half rise=1
+      meas tran busy_fall when v(xclkgen.busy)=$&half fall=1
+      meas tran ref_end when v(xclkgen.refb)=$&half rise=1
+      if busy_rise lt 0 or busy_fall lt busy_rise or ref_end lt refresh_at
+        echo "the first refresh was not read"
+        set failed = 1
+        break
+      end
+      let busy_ns = (busy_fall - busy_rise) * 1e9
+      let width_ns = (ref_end - refresh_at) * 1e9
+      let first_us = refresh_at * 1e6
+      let refresh_width = ref_end - refresh_at
+      set busy_$direction = "$&busy_ns"
+      set width_$direction = "$&width_ns"
+      set first_$direction = "$&first_us"
     end
     let before = refresh_at - 1n
     let gate_p = -10
@@ -189,14 +208,23 @@ while $direction < 2
       let low_n = min(low_n, gate_n)
       let low_t = min(low_t, gate_t)
     end
+    let last_refresh = refresh_at
+    if refresh_at + refresh_width gt settle_from
+      let settle_from = refresh_at + refresh_width
+    end
     let count = count + 1
     let refresh = refresh + 1
+  end
+  if $failed = 1
+    break
   end
   if count lt 2
     echo "fewer than two refreshes ran before the hold edge"
     set failed = 1
     break
   end
+  let period_us = (last_refresh - first_refresh) / (count - 1) * 1e6
+  set period_$direction = "$&period_us"
 
   * the boost at the hold edge
   let before = hold_end - 1n
@@ -229,10 +257,12 @@ while $direction < 2
   end
   echo "direction $direction: lowest gate over source $&low_p $&low_n $&low_t V, highest $&high_p $&high_n $&high_t V"
 
-  * Tracking time constants after the input edge, from the decay of each plate's error between 5 and
-  * 25 ns after the edge ends. A refresh in that window would stretch them, so it counts against them.
-  let t1 = $&edge_at + 25n
-  let t2 = $&edge_at + 45n
+  * Tracking time constants from the decay of each plate's error between 8 and 14 ns after the input edge,
+  * or after the end of a refresh that falls within or after the edge, since the plates float through a
+  * refresh and the gates take a few nanoseconds to rise after it. An error under 20 uV counts as 20 uV,
+  * which can only lengthen the constant.
+  let t1 = settle_from + 8n
+  let t2 = settle_from + 14n
   let taus = vector(4)
   let plate = 0
   while plate lt 4
@@ -259,12 +289,13 @@ while $direction < 2
       set failed = 1
       break
     end
-    * an error already under 10 uV bounds the constant by zero, and one that has not fallen fails it
+    * An error that has not fallen fails the constant. One already under 20 uV bounds it from the
+    * full-scale step, 1.1 V a plate, having fallen that far within 8 ns.
     let a1 = abs(e1)
-    let a2 = max(abs(e2), 1e-9)
-    let tau = 0
-    if a1 ge 1e-5
-      if a2 ge a1
+    let a2 = max(abs(e2), 20e-6)
+    let tau = 8n / ln(1.1 / 20e-6)
+    if a1 gt 20e-6
+      if abs(e2) ge a1
         let tau = 1
       else
         let tau = (t2 - t1) / ln(a1 / a2)
@@ -313,10 +344,15 @@ if $failed = 0
   let boost_max_v = vecmax(highs)
   let top_tau_ns = max(taus[0], taus[2]) * 1e9
   let bottom_tau_ns = max(taus[1], taus[3]) * 1e9
+  let refresh_first_us = min($first_0, $first_1)
+  let refresh_period_us = min($period_0, $period_1)
+  let refresh_width_ns = min($width_0, $width_1)
+  let refresh_busy_ns = max($busy_0, $busy_1)
   let end_gate_v = $end_gate_gmin12
   let end_gate_low_gmin_v = $end_gate_gmin14
 
   print end_gate_v end_gate_low_gmin_v
+  print refresh_first_us refresh_period_us refresh_width_ns refresh_busy_ns
   print gate_p_min_v gate_n_min_v top_gate_min_v gate_p_max_v gate_n_max_v top_gate_max_v
   print boost_min_v boost_max_v top_tau_ns bottom_tau_ns track_error_lsb
 end

@@ -160,7 +160,7 @@ XML2P CLKL LK0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 p
 
 * charge the ramp while tracking
 XMRC RAMPS CK0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; off while converting, so the ramp draws nothing then
-XRRAMP RAMPS RAMP VSS sky130_fd_pr__res_high_po w=0.35 l=1850 ; 1.8 Mohm with 1 pF, about 0.95 us to the trip point at tt
+XRRAMP RAMPS RAMP VSS sky130_fd_pr__res_high_po w=0.35 l=2400 ; 2.3 Mohm with 1 pF, about 1.3 us to the trip point at tt and 0.9 us at low passives
 XCRAMP RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XMRE RAMP CK0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; empty while converting
 XMRD RAMP DREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; empties 1 pF in a few ns at the end of a refresh

@@ -8,10 +8,21 @@ source [file join $root scripts corners.tcl]
 
 # Shortest bench of each block, by configuration, and the extra timing corners
 set runs {
-    kei_split {transfer timing noise startup sampler comparator leak} crossings
+    kei_split {transfer timing noise startup sampler comparator leak tracking} crossings
     kei_split {timing} {tt ff_cold ff_hot}
+    kei_split {long_tracking} {ss_hot ff_hot_lv ff_hot_lv_rc}
     split_dac {weights} crossings
 }
+
+# Conversions after 1 ms of tracking, which only this target runs; its transient takes hours of ngspice time
+set extra(kei_split) {
+[[bench]]
+name = "long_tracking"
+deck = "bench/long_tracking.sp"
+post = "tclsh scripts/transfer_fit.tcl"
+minutes = 360
+}
+set extra(split_dac) ""
 
 # CROSSINGS_BENCHES and CROSSINGS_CORNERS keep only the benches and crossings that they name, for a rerun
 set only [expr {[info exists env(CROSSINGS_BENCHES)] ? $env(CROSSINGS_BENCHES) : ""}]
@@ -24,7 +35,7 @@ file mkdir $out
 
 # Copy each configuration with the crossing corners added
 foreach config {kei_split split_dac} {
-    if {[catch {corners::scratch_config signoff/$config.toml $out/$config.toml} message]} {
+    if {[catch {corners::scratch_config signoff/$config.toml $out/$config.toml $extra($config)} message]} {
         puts stderr "crossings: $message"
         exit 1
     }
