@@ -247,9 +247,8 @@ trim and power-down, which are not built yet.
      - Each top-plate switch is a single NMOS whose gate TOPG a driver in the sampler bootstraps on VCM
        while tracking and grounds while converting, so its Vgs stays at or below -0.3 V for any plate
        voltage. Both switches share the driver, because both sources sit at VCM. The LSB reset devices
-       keep their gates, whose leak reads a hundredth of their budget. The bootstrapped gate droops over
-       a tracking phase of 11 us at ff, 125 C, 1.62 V, and the first conversion after it reads wrong
-       there; that crossing stays on the pending list.
+       keep their gates, whose leak reads a hundredth of their budget. The bootstrapped gate drooped over
+       a tracking phase of 11 us at ff, 125 C, 1.62 V, which the tracking refresh repairs (C1).
      - leak bench at every corner with goals of 0.5 nA a top plate and 16 nA an LSB node, the sampler
        bench's goal on the top plates opening ahead of the input gates, and split_dac's dnl row at the
        crossings (``make crossings``).
@@ -285,3 +284,66 @@ trim and power-down, which are not built yet.
      - minor
      - Not built. CI is to measure each trim unit's step on transistors and run the search on the model.
      - ``offset_trim`` on the pending list.
+
+Cases of the review of tracking of any length
+---------------------------------------------
+
+C1 came from the landed converter's crossing runs and a deck that held CLK high, C2 to C6 from a review of
+the plan for tracking of any length against the offset trim and power-down plans that follow it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 26 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With CLK held high, TOPG falls from 1.19 V to 0.65 V above VCM within 10 us at ff, 125 C, 1.62 V,
+       and an input gate over 1.15 V from 1.24 V to 0.46 V. The top plates float after about 8 us there
+       and after about 100 us at ss_hot, and the first conversion after 11 us of tracking read 125.7 LSB off
+       with VALID high.
+     - serious
+     - A ramp in the clock generator, started by the internal tracking phase, holds the sampler alone for
+       35 to 61 ns once a microsecond, which recharges every boost capacitor. CLKB stays high through the
+       refresh and its settling, so a hold edge that meets one waits.
+     - tracking bench at the five corners in CI and at the six crossings (``make crossings``), and the
+       converter's 16 levels after 1 ms of tracking at ss_hot and at ff, 125 C, 1.62 V with both passives
+       (``long_tracking`` in ``make crossings``).
+   * - C2
+     - A 1 ms transient cannot show the end state of an endless phase, and in that state the top-plate NMOS
+       is off at ss, -40 C, 1.62 V, where a PMOS beside it would need about 90 um or leak like an lvt device.
+     - serious
+     - The tracking bench starts from the operating point of the tracking state with the refresh ramp held
+       empty, where the leaks alone set each boosted node, and the boost is kept by the refresh. No PMOS
+       was added.
+     - tracking bench (``end_gate_v`` prints the start, ``top_gate_min_v`` the lowest boost after the
+       first refresh).
+   * - C3
+     - A refresh to VDD would put 1.98 V across every boosted switch at ff and more on a falling step.
+     - serious
+     - The refresh is a hold phase of the sampler alone, which charges each boost capacitor to VDD and
+       shares it with the gate exactly as at a hold edge, so the boost returns to its start-of-tracking value.
+     - tracking bench, ``boost_max_v`` against 1.98 V at every corner and crossing.
+   * - C4
+     - A conversion frozen by power-down resumes without bias when PD falls with CLK low, and is marked
+       valid.
+     - serious
+     - Not built. Power-down is later work, and its fix (PD resets the loop, the ready condition gates the
+       hold edge) belongs to it.
+     - ``power_down`` on the pending list.
+   * - C5
+     - An oscillator keyed to CLK runs through a sleep with CLK stopped high and draws 0.2 to 0.4 uA.
+     - serious
+     - The refresh ramp is enabled by the clock generator's internal clock CLKB, not by CLK, so power-down
+       can hold it off. Power-down itself is not built.
+     - ``power_down`` on the pending list.
+   * - C6
+     - A PMOS beside an input switch, gated at VDD while converting, sees 2.15 V when a bottom plate dips
+       to -0.17 V.
+     - minor
+     - No PMOS was added. The refresh keeps the input gates boosted at the top of the range (at least
+       1.17 V over a 1.15 V input at ff, 125 C, 1.62 V).
+     - tracking bench, ``gate_n_min_v`` and ``gate_p_min_v``.

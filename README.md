@@ -101,13 +101,15 @@ mismatch`). The design review is kept in `doc/design_review.rst`, and each desig
 | VSS | supply | ground |
 | VREF | input | 1.2 V reference, decoupled on chip by 20 pF |
 | VINP, VINN | input | differential input at a 0.6 V common mode |
-| CLK | input | 1 MHz, 50 % duty cycle; high is tracking, the falling edge is the hold edge |
+| CLK | input | up to 1 MHz, 50 % duty cycle at 1 MHz; high is tracking for any length, the falling edge is the hold edge |
 | RST_N | input | active-low reset of the loop and the output register |
 | CODE9 to CODE0 | output | code of the last conversion, offset binary, captured on the rising clock edge |
 | VALID | output | high when CODE holds a finished conversion |
 
 Allow 10 us from the supply and the reference to the first valid code, because VCM settles on its 20 pF
-decoupling capacitor through a 300 kOhm divider.
+decoupling capacitor through a 300 kOhm divider. CLK may stay high for any length of time: after about a
+microsecond of tracking the clock generator refreshes the bootstrapped gates once a microsecond, and a
+falling CLK edge that meets a refresh is held back by at most about 280 ns (datasheet, Connecting the IP).
 
 ## Files
 
@@ -120,7 +122,7 @@ decoupling capacitor through a 300 kOhm divider.
 | rtl/ | the SAR loop and its output register in SystemVerilog, and the d_cosim wrapper |
 | model/ | the real-number model of the converter in SystemVerilog, not for synthesis |
 | flow/ | the stock OpenROAD flow of the loop and its output register: `config.mk`, `constraint.sdc` and `run.tcl` |
-| bench/ | ngspice testbenches: one for each row of the specification on transistors, the latch, comparator, sampler, leak, timing and weights benches, the near-Nyquist sine outside CI (`sine.sp`), the model's block runs (`model_array.sp`, `model_comparator.sp`), and the SystemVerilog benches of the model, the loop and the reset |
+| bench/ | ngspice testbenches: one for each row of the specification on transistors, the latch, comparator, sampler, leak, timing, tracking and weights benches, the conversions after 1 ms of tracking outside CI (`long_tracking.sp`), the near-Nyquist sine outside CI (`sine.sp`), the model's block runs (`model_array.sp`, `model_comparator.sp`), and the SystemVerilog benches of the model, the loop and the reset |
 | scripts/ | netlist generators, the command benches (`model_bench.tcl`, `transfer_bench.tcl`, `loop_bench.tcl`, `reset_bench.tcl`), the measurements (endpoint fit, spectrum, DNL and INL, sampler fit, sine fit, capacitor mismatch), the datasheet plots, the crossings of the specification's ranges (`corners.tcl`) and the runs outside CI |
 | tests/ | tests of the loop, the co-simulation and the post scripts, and the planted faults |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
@@ -132,7 +134,7 @@ The GDS and the Magic views are built by `make layout` and are never committed.
 
 | Target | Runs |
 |---|---|
-| `make crossings` | the shortest bench of each block at the six crossings of the specification's ranges (slow process at 1.98 V and fast process at 1.62 V, each at -40 C and 125 C with the passives on the process's side, and the two crossings of passives against transistors), and timing at tt, ff_cold and ff_hot (`CROSSINGS_FLAGS=--schematic` for the schematic array, `CROSSINGS_BENCHES` for some benches only) |
+| `make crossings` | the shortest bench of each block at the six crossings of the specification's ranges (slow process at 1.98 V and fast process at 1.62 V, each at -40 C and 125 C with the passives on the process's side, and the two crossings of passives against transistors), timing at tt, ff_cold and ff_hot, and the 16 levels after 1 ms of tracking at ss_hot and at fast process, 125 C, 1.62 V with both passives (hours of ngspice time) (`CROSSINGS_FLAGS=--schematic` for the schematic array, `CROSSINGS_BENCHES` for some benches only) |
 | `make halfstep` | transfer and timing at every corner and crossing with the benches' step and with half of it, every figure at both steps and the code differences (`HALFSTEP_CONFIG`, `HALFSTEP_BENCHES` and `HALFSTEP_CORNERS` choose other runs) |
 | `make sine` | a 64-point near-Nyquist sine on the whole converter at `CORNER` with `METHOD` (gear or trap) and `STEP`, fitted and set beside an ideal quantiser; `SINE_RERUN=yes` reruns every code more than 1 LSB off at half the step |
 | `make offset-shares` | the offset bench with only the preamplifier pair, its loads or the latch mismatched |

@@ -20,7 +20,7 @@ through the ten bits on its own timing inside the low half of the clock.
 | VSS | supply | ground |
 | VREF | input | 1.2 V reference, decoupled on chip by 20 pF |
 | VINP, VINN | input | differential input, 0.6 V common mode, each pin within 0 V to 1.2 V |
-| CLK | input | 1 MHz, 50 % duty cycle; high is tracking, the falling edge is the hold edge |
+| CLK | input | up to 1 MHz, 50 % duty cycle at 1 MHz; high is tracking for any length, the falling edge is the hold edge |
 | RST_N | input | active-low asynchronous reset of the loop and the output register |
 | CODE9 to CODE0 | output | code of the last conversion, offset binary, 512 at 0 V differential |
 | VALID | output | high when CODE holds a conversion that took all ten decisions |
@@ -40,6 +40,13 @@ follow on their own timing and end at most 282.5 ns after the hold edge (ss_hot)
 captures the code and DONE into the output register, and then resets the loop. A code therefore appears at the rising edge that ends its conversion and holds
 for one clock period. A conversion that has not finished by the rising edge (no bias yet, or a decision that
 never resolves) leaves DONE low, and VALID is low for that sample.
+
+CLK may stay high for as long as the system likes, from the 500 ns of a 1 MHz clock to a clock stopped high
+for hours. After 0.9 to 1.7 us of tracking, and about once a microsecond after that, the converter refreshes
+the boost of its input and top-plate switches by holding the sampler alone for 35 to 61 ns. A falling CLK
+edge that meets a refresh is held back until the plates have settled again, by at most 279 ns (ff, 125 C,
+1.62 V, high passives, tracking bench), so keep CLK low for at least 600 ns whenever it was high for longer
+than 0.9 us. The sample is then taken at the delayed edge. At 1 MS/s no refresh runs.
 
 Assert RST_N after power-up. It clears the loop and the output register asynchronously, so CODE reads 0
 and VALID low until the first conversion ends.
@@ -89,13 +96,10 @@ The figures that the specification leaves to the project are judged in the same 
 | Lowest bottom plate after the hold edge | at least -0.3 V | -0.167 V (ss_cold) | timing |
 | Capture of the code ahead of the loop's clear | at least 0 ns | 3.845 ns, fast corner | flow |
 
-Three items stay open, each on the pending list with its best figure: the sampler's device voltage wherever
-the supply is 1.98 V (2.073 V at slow process, -40 C and 1.98 V, a crossing of the specification's ranges),
-the transfer at the crossing below, and the near-Nyquist sine on the whole converter, whose 64 points cannot show two corners within 0.5 dB of
-each other. The converter is also run at the six crossings of the specification's ranges that the five
-corners leave out (design notes, Crossings). There, at fast process, 125 C and 1.62 V, the first conversion
-after a tracking phase of 11 us reads 125.7 LSB off with VALID high, because the top-plate gate droops over so
-long a phase. Keep CLK high for no longer than the 500 ns of a 1 MHz clock until this is repaired.
+The items that stay open are on the pending list with their best figures, among them the sampler's device
+voltage wherever the supply is 1.98 V (2.073 V at slow process, -40 C and 1.98 V, a crossing of the
+specification's ranges). The converter is also run at the six crossings of the specification's ranges that
+the five corners leave out (design notes, Crossings).
 
 ## Design choices
 
@@ -127,6 +131,21 @@ which also gives a lower on-resistance at ss, -40 C, 1.62 V than the PMOS had (1
 constant on the plate, leak bench). Both switches share the driver, because both sources sit at VCM. Its
 gate falls through VCM at least 0.43 ns before the input gates start to fall (sampler, ff corners), so the
 sample is still taken by the top plates.
+
+**Tracking of any length.** Each bootstrapped gate holds its boost on a 400 fF capacitor, and at 125 C and
+fast process the subthreshold channels of its own charge and link devices bleed it back toward VDD by about
+0.1 V a microsecond. A gate at VDD still closes an input switch near ground, but not the top-plate switches at
+VCM or an input switch near the top of the range at 1.62 V, and the top plates would float. A PMOS beside the
+top-plate switch would need about 90 um of standard device at ss, -40 C, 1.62 V, or an lvt device that leaks
+45 nA at ff, 125 C, 1.62 V. A flying capacitor that tops up each boost capacitor would need switches whose
+gates ride the boosted node, each a bootstrapped switch of its own, and a reference for the charge below VDD.
+The converter instead re-bootstraps the sampler: a ramp in the clock generator, started by the internal
+tracking phase, holds the sampler alone for a few tens of nanoseconds once a microsecond. That recharges each
+boost capacitor exactly as a hold phase does, so the boost returns to its start-of-tracking value and never
+above it, and every device sees the voltages of a 1 MS/s conversion. The cost is the delay of a hold edge
+that meets a refresh, stated under Connecting the IP. From the end state of an endless tracking phase, a
+full-scale step 400 ns before the hold edge is sampled within 0.04 LSB of a fresh 500 ns phase at every
+corner and crossing, with tracking time constants of at most 5.5 ns on the top plates (tracking bench).
 
 **Preamplifier and latch.** The top plates sit at 0.9 V, so the preamplifier takes an NMOS pair, whose
 mismatch constant is a third of the lvt PMOS's. The pair is 40 um by 0.5 um a device, sized for noise: the

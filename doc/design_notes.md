@@ -170,6 +170,54 @@ capacitor is charged to exactly VDD, so while the gate is still low BASE must si
 ground fails XMGS and XMLN, above ground fails XMLK, XMLF and XMCH. Charging the capacitor below VDD would
 cost the boost at 1.62 V. The goal stays unmet on the pending list with its best figure.
 
+## Tracking of any length
+
+**The bootstrapped gates drooped over a long tracking phase.** With CLK held high, the top-plate gate TOPG
+fell from 1.19 V above VCM to 0.65 V within 10 us at ff, 125 C, 1.62 V, and the N input gate over a 1.15 V
+input from 1.24 V to 0.46 V. The first conversion of the transfer bench there, after 11 us of tracking, read
+125.7 LSB off with VALID high, and at ss_hot a phase longer than about 100 us left the top plates floating.
+An operating point of the sampler bench's deck with each boosted node held at its start-of-tracking level
+(TOPG 2.13 V, the N gate 2.38 V over a 1.15 V input, BOOST on its gate, LINK on BASE, ramp of the refresh
+held empty) gives the currents that leave each boosted node at 125 C:
+
+| Device, path | ff, 125 C, 1.62 V, low passives | ff_hot (1.98 V) |
+|---|---|---|
+| XMLF, BOOST to LINK and through XMLN to BASE, so across the boost capacitor (Vsg = 0, Vsd = the boost) | 42 nA each side | 66 nA each side |
+| XMCH, BOOST to VDD (Vsg = 0) | 14 nA (TOPG), 23 nA (N gate) | 12 nA, 20 nA |
+| XMFT, TOPG's tie device, gate to source | 0.6 nA | 1.3 nA |
+| XMSH, gate to its sink at VDD, and the drain junctions | 1 to 25 pA | 1 to 26 pA |
+
+About 60 nA on the 400 fF boost capacitor and its 100 fF of gate load droops a boosted gate by about 0.1 V
+a microsecond at first. Both channel paths pull the node back toward VDD, which is where the end state sits
+(TOPG 0.651 V above VCM at ff, 125 C, 1.62 V, tracking bench's operating point). A longer XMLF would only
+slow the same decay, so the boost itself is refreshed.
+
+**Refresh.** The clock generator now holds a ramp (2.3 Mohm of res_high_po into 1 pF) that starts at each
+rising CLK. When it trips, BUSY holds the internal clock CLKB high and REF, one gate later, holds the
+sampler alone for 35 to 61 ns, which recharges each boost capacitor through XMCH to exactly the level that
+a hold phase leaves. The sampler then tracks again, and BUSY falls 147 to 279 ns after it rose, so a hold
+edge that falls during a refresh waits until the plates have settled. The ramp restarts after each refresh.
+The loop, the drivers and EN see CLKB and never see a refresh. The first refresh comes 0.90 us (ss, -40 C,
+1.98 V, low passives) to 1.74 us (ff, 125 C, 1.62 V, high passives) into a tracking phase (tracking bench),
+so at 1 MS/s the 500 ns phase ends before it.
+
+The first ramp, 1.8 Mohm, tripped 0.69 us into the phase at ss, -40 C, 1.98 V with low passives, too close
+to the 500 ns phase of a 1 MS/s clock, because the passives move the ramp by a factor of 1.7 between their
+corners. The resistor was lengthened to 2.3 Mohm.
+
+**The tracking bench read a plate floating through a refresh as a slow plate.** The first tracking time
+constant was taken 5 to 25 ns after the input edge. At ss, -40 C, 1.98 V a refresh fell inside the edge,
+the plates floated through it, and the constant read 1e9 ns. The bench now measures 8 to 14 ns after the
+later of the edge and the end of any refresh that overlaps it. At ff, 125 C, 1.62 V with high passives a
+refresh ends during the edge, and the bottom plates read 14 ns there because the input gates are still
+rising. That figure includes the gate's own rise and overstates the switch's time constant.
+
+**gmin sets the cold end state.** At -40 C the boosted nodes sit on leaks of femtoamperes, and the default
+gmin of 1e-12 S pulls them toward ground: TOPG over VCM reads 0.511, 0.559, 0.605 and 0.644 V at gmin of
+1e-12, 1e-13, 1e-14 and 1e-15 S (ss_cold, operating point with the refresh ramp held empty). The tracking
+bench starts from the default, which lies below the real end state, so its first refresh starts from a
+harsher state than the circuit would. It prints the end state at 1e-14 S beside it.
+
 ## Drawn array
 
 The split array is drawn by `layout/split_dac.tcl` (`make layout`) and extracted by `signoff`. The failures
