@@ -257,50 +257,56 @@ while $direction < 2
   end
   echo "direction $direction: lowest gate over source $&low_p $&low_n $&low_t V, highest $&high_p $&high_n $&high_t V"
 
-  * Tracking time constants from the decay of each plate's error between 8 and 14 ns after the input edge,
-  * or after the end of a refresh that falls within or after the edge, since the plates float through a
-  * refresh and the gates take a few nanoseconds to rise after it. An error under 20 uV counts as 20 uV,
-  * which can only lengthen the constant.
+  * Tracking time constants from each plate's error at the later of the input edge's end and the end of
+  * any refresh that overlaps it (e0), and 8 and 14 ns later (e1, e2), since the plates float through a
+  * refresh and the gates take a few nanoseconds to rise after it. Every rule below can only lengthen the
+  * constant: an error under 20 uV counts as 20 uV, and an error already under 200 uV after 8 ns gives the
+  * constant of a decay from e0 to 200 uV in 8 ns.
+  let t0 = settle_from
   let t1 = settle_from + 8n
   let t2 = settle_from + 14n
   let taus = vector(4)
   let plate = 0
   while plate lt 4
+    let e0 = 10
     let e1 = 10
     let e2 = 10
     if plate eq 0
-      meas tran e1 find error_topp at=$&t1
-      meas tran e2 find error_topp at=$&t2
+      let error = error_topp
     end
     if plate eq 1
-      meas tran e1 find error_topn at=$&t1
-      meas tran e2 find error_topn at=$&t2
+      let error = error_topn
     end
     if plate eq 2
-      meas tran e1 find error_bp at=$&t1
-      meas tran e2 find error_bp at=$&t2
+      let error = error_bp
     end
     if plate eq 3
-      meas tran e1 find error_bn at=$&t1
-      meas tran e2 find error_bn at=$&t2
+      let error = error_bn
     end
-    if e1 gt 5 or e2 gt 5
+    meas tran e0 find error at=$&t0
+    meas tran e1 find error at=$&t1
+    meas tran e2 find error at=$&t2
+    if e0 gt 5 or e1 gt 5 or e2 gt 5
       echo "plate $&plate was not read after the input edge"
       set failed = 1
       break
     end
-    * An error that has not fallen fails the constant. One already under 20 uV bounds it from the
-    * full-scale step, 1.1 V a plate, having fallen that far within 8 ns.
+    let a0 = abs(e0)
     let a1 = abs(e1)
     let a2 = max(abs(e2), 20e-6)
-    let tau = 8n / ln(1.1 / 20e-6)
-    if a1 gt 20e-6
+    let tau = 0
+    if a1 ge 200e-6
       if abs(e2) ge a1
         let tau = 1
       else
         let tau = (t2 - t1) / ln(a1 / a2)
       end
+    else
+      if a0 gt 200e-6
+        let tau = (t1 - t0) / ln(a0 / 200e-6)
+      end
     end
+    echo "plate $&plate: errors $&e0 $&e1 $&e2 V, time constant $&tau s"
     let taus[plate] = tau
     let plate = plate + 1
   end
