@@ -46,6 +46,10 @@ VDONE DONE 0 0
 Xbias VDD 0 NBIAS bias
 Xrefs VREF VCM 0 refs
 Xclkgen VDD 0 VREF CLK READY DONE CLKB TRACK TOPSW TOPSWB INSW INSWB EN CLKL clkgen
+
+* The operating point is taken with CLK high, where the clock generator's refresh ramp has no rest state;
+* hold it empty there, as at the start of a tracking phase.
+.ic v(xclkgen.ramp)=0
 Xdrivers VDD 0 EN T9 T8 T7 T6 T5 T4 T3 T2 T1 T0
 + PP9 PP8 PP7 PP6 PP5 PP4 PP3 PP2 PP1 PP0 NP9 NP8 NP7 NP6 NP5 NP4 NP3 NP2 NP1 NP0
 + PN9 PN8 PN7 PN6 PN5 PN4 PN3 PN2 PN1 PN0 NN9 NN8 NN7 NN6 NN5 NN4 NN3 NN2 NN1 NN0

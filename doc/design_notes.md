@@ -625,6 +625,28 @@ conversion with "VALID of conversion 1 was not read". The control section had st
 vector called `valid`, which replaced the node vector v(valid) for every later `meas`. The flag is now
 called `good`.
 
+## Run cost
+
+CI's ngspice runs added up to 11,507 CPU-seconds in a clean clone before this work (transfer 4,175, timing
+2,783, leak 1,235, offset 1,082, sampler 690, model 437, comparator 354, the rest under 300 each), about 96
+minutes on a machine of two cores before the flow.
+
+**Leak.** The leak bench now reads its currents from two .dc sweeps with CLK held low, at gmin of 1e-14 and
+1e-15 S, in 7 to 20 s a corner against 72 to 276 s for the transient. At the hot corners the figures agree
+with the transient's (0.0132 against 0.0146 nA on the top plate at ff_hot, where the transient carried 1.5 pA
+of gmin at 1.5 V, and 0.1476 against 0.1479 nA on the LSB node). At the cold corners the transient's
+figures were gmin's current, and the top plate now reads gmin's few attoamperes, which the deck says.
+
+**Transfer.** A run at tt takes 80,731 time points and 369,329 Newton iterations. The supply ramp and the
+11 us of tracking take 21 % of the points and 15 % of the iterations (96 s of 545 s). Each conversion takes
+about 3,750 points, 2,300 of them in the ten decisions at steps of 40 to 75 ps that the truncation error
+sets, and a quarter of all attempted points are rejected. A maximum step of 4 ns cut the accepted points by
+16 % and the Newton iterations by 1.5 %, and the run took as long. A deck that started from the operating
+point with the supplies up read the same 17 codes at tt and ss_hot in 12 to 14 % less time, but it dropped
+the only check in CI of VCM settling from a cold start before the first conversion and the only run of the
+tracking refresh on the whole converter, so the bench keeps its preamble. The 17 conversions are the bench's
+rows and stay.
+
 ## Sign-off configuration
 
 **Goals on bench figures were never judged.** The first goals on the latch, sampler and settling figures
@@ -651,11 +673,12 @@ ff_cold was stopped at 30 minutes. The transfer, timing and power benches now ha
 that the five corners leave out: slow process at 1.98 V and fast process at 1.62 V, each at -40 C and 125 C
 with the passives on the process's side (ss_cold_hv, ss_hot_hv, ff_cold_lv, ff_hot_lv), and the two
 crossings of passives against transistors (ss_cold_hv_rc with low passives, ff_hot_lv_rc with high
-passives). It also runs the timing bench at tt, ff_cold and ff_hot. It works on scratch copies of the
-configurations, so the locked corners stay as they are. The crossings are defined once, in
+passives). It also runs the timing bench at tt, ff_cold and ff_hot, and the transfer bench's 16 levels after
+1 ms of tracking (bench/long_tracking.sp) at ss_hot and at ff_hot_lv and ff_hot_lv_rc. It works on scratch
+copies of the configurations, so the locked corners stay as they are. The crossings are defined once, in
 `scripts/corners.tcl`, for `make crossings`, `make halfstep` and `make sine`.
 
-### Final circuit
+### Circuits before the tracking refresh
 
 The runs below are on the extracted array with the top-plate gate driver and Gear in the converter benches
 (commit f0902d3, `make crossings` with `CROSSINGS_BENCHES` and `CROSSINGS_CORNERS` in three parts that shared
