@@ -1,22 +1,32 @@
 * kei-split decision timing and DAC settling
 
 .include converter.inc
-.include clock17.inc
 
-* zero, both ends of the range, one LSB above and one LSB below zero, one level a conversion,
-* then the same five levels again for the settled pass
+* Clock high from the operating point, then one 100 ns hold phase that charges the boost capacitors, then
+* 1 MHz with the first measured hold edge at 0.9 us. The operating point leaves the bootstrapped gates at
+* their leakage levels, so the conversion of that short hold phase is not measured.
+VCLK CLKS 0 pwl(
++ 0u {vdd} 0.3u {vdd} 0.301u 0 0.4u 0
++ 0.401u {vdd} 0.9u {vdd} 0.901u 0 1.4u 0
++ 1.401u {vdd} 1.9u {vdd} 1.901u 0 2.4u 0
++ 2.401u {vdd} 2.9u {vdd} 2.901u 0 3.4u 0
++ 3.401u {vdd} 3.9u {vdd} 3.901u 0 4.4u 0
++ 4.401u {vdd} 4.9u {vdd} 4.901u 0 5.4u 0
++ 5.401u {vdd} 5.9u {vdd} 5.901u 0 6.4u 0
++ 6.401u {vdd})
+
+* levels in conversion order, each set 5 to 25 ns into the tracking phase before its hold edge
 VINPS INPS 0 pwl(
-+ 0n 0.600000 13005n 0.600000 13025n 1.150000 14005n 1.150000
-+ 14025n 0.050000 15005n 0.050000 15025n 0.601172 16005n 0.601172
-+ 16025n 0.598828 17005n 0.598828 17025n 0.600000 18005n 0.600000
-+ 18025n 1.150000 19005n 1.150000 19025n 0.050000 20005n 0.050000
-+ 20025n 0.601172 21005n 0.601172 21025n 0.598828)
++ 0n 0.600000 1405n 0.600000 1425n 1.150000 2405n 1.150000
++ 2425n 0.050000 3405n 0.050000 3425n 0.598828 4405n 0.598828
++ 4425n 1.150000 5405n 1.150000 5425n 0.050000)
 VINNS INNS 0 pwl(
-+ 0n 0.600000 13005n 0.600000 13025n 0.050000 14005n 0.050000
-+ 14025n 1.150000 15005n 1.150000 15025n 0.598828 16005n 0.598828
-+ 16025n 0.601172 17005n 0.601172 17025n 0.600000 18005n 0.600000
-+ 18025n 0.050000 19005n 0.050000 19025n 1.150000 20005n 1.150000
-+ 20025n 0.598828 21005n 0.598828 21025n 0.601172)
++ 0n 0.600000 1405n 0.600000 1425n 0.050000 2405n 0.050000
++ 2425n 1.150000 3405n 1.150000 3425n 0.601172 4405n 0.601172
++ 4425n 0.050000 5405n 0.050000 5425n 1.150000)
+
+.csparam supply = {vdd}
+.csparam reference = {vref}
 
 * Gear integration, because the trapezoidal rule rings on the floating top plates at the 1 ns step and
 * moved codes by up to 2.5 LSB between two runs of one deck
@@ -32,28 +42,45 @@ save v(halfvdd) v(clk) v(xdut.ready) v(xdut.clkl) v(xdut.topp) v(xdut.topn)
 + v(xdut.xdac.bn4) v(xdut.xdac.bn3) v(xdut.xdac.bn2) v(xdut.xdac.bn1) v(xdut.xdac.bn0)
 + v(xdut.xdac.bsp) v(xdut.xdac.bsn) v(xdut.xdac.btn)
 
-* Convert the five levels once at the converter's own timing and once more with every latch clock held off
-* longer, in one transient. The held-off pass gives the settled top-plate difference for the same trial
-* code, and the previous decision's kickback has died away by its latch clock. A second transient cannot
-* be used, because the co-simulated loop keeps its state from the first one and never resets.
-let conversions = 5
-let decisions = conversions * 10
-let hold = vector(2 * conversions)
-let top = vector(2 * decisions)
-let wait = vector(2 * decisions)
-let codes = vector(2 * conversions)
+* Hold the supplies and the reference at their final values from the operating point, so that VCM starts
+* settled on its 20 pF and the bench needs no 11 us of tracking. Reset is released before the first hold edge.
+alter @vsup[pwl] = [ 0 $&supply 1u $&supply ]
+alter @vsupd[pwl] = [ 0 $&supply 1u $&supply ]
+alter @vrefs[pwl] = [ 0 $&reference 1u $&reference ]
+alter @vrst[pwl] = [ 0 0 0.1u 0 0.11u $&supply ]
+
+* Convert zero, both ends of the range and one LSB below zero at the converter's own timing, then both ends
+* again with every latch clock held off longer, in one transient. The held-off pass gives the settled top-plate difference
+* for the same trial code, and the previous decision's kickback has died away by its latch clock. A second
+* transient cannot be used, because the co-simulated loop keeps its state from the first one and never resets.
+let conversions = 4
+let settled = 2
+let match = vector(settled)
+let match[0] = 1
+let match[1] = 2
+let total = conversions + settled
+let hold = vector(total)
+let top = vector(10 * total)
+let wait = vector(10 * total)
+let codes = vector(total)
+let tenth = vector(total)
 let missing = 0
 let worst = vector(2)
 let shortest = vector(2)
 let stretch = 1
 
-* pause in the tracking phase after the fifth conversion
-stop when time > 17.15u
-tran 1n 22.2u
+* pause in the tracking phase after the last conversion of the first pass
+stop when time > 4.55u
+tran 1n 6.6u
 
 let pass = 0
 while pass lt 2
+  let first = 0
+  let count = conversions
   if pass eq 1
+    let first = conversions
+    let count = settled
+
     * Scale the capacitors of the RC timer and of both replicas while every timer is disarmed. The factor
     * keeps the tenth decision inside 450 ns, well inside the 500 ns low phase of the clock.
     let stretch = min(2.5, 450n / worst[0])
@@ -81,9 +108,9 @@ while pass lt 2
   let worst[pass] = 0
   let shortest[pass] = 1
   let k = 0
-  while k lt conversions
-    let j = pass * conversions + k
-    let start = 12.4u + j * 1u
+  while k lt count
+    let j = first + k
+    let start = 0.8u + j * 1u
     let edge = -1
     meas tran edge when v(clk)=$&half fall=1 td=$&start
     let missing = missing + (edge lt 0)
@@ -112,6 +139,7 @@ while pass lt 2
       let previous = ready
       let n = n + 1
     end
+    let tenth[j] = (ready - edge) * 1e9
     let worst[pass] = max(worst[pass], ready - edge)
 
     * read the code 50 ns after the clock rise that ends the conversion
@@ -139,15 +167,20 @@ while pass lt 2
     while j lt conversions
       let from = hold[j]
       let to = hold[j] + 0.49u
+      let lowest = 10
       foreach plate bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bsp bsn btn
         let plate_low = 10
         let plate_high = -10
         meas tran plate_low min v(xdut.xdac.$plate) from=$&from to=$&to
         meas tran plate_high max v(xdut.xdac.$plate) from=$&from to=$&to
         let missing_first = missing_first + (plate_low gt 9) + (plate_high lt -9)
-        let plate_min = min(plate_min, plate_low)
+        let lowest = min(lowest, plate_low)
         let plate_max = max(plate_max, plate_high)
       end
+      let plate_min = min(plate_min, lowest)
+      let code = codes[j]
+      let time_ns = tenth[j]
+      echo "conversion $&j: code $&code, tenth decision $&time_ns ns, lowest bottom plate $&lowest V"
       let j = j + 1
     end
   end
@@ -159,10 +192,11 @@ let t_settled = worst[1] * 1e9
 
 * take the top-plate step of one LSB from the settled first and second decisions, 256 LSB apart
 let step = 0
-let j = conversions
-while j lt 2 * conversions
-  let step = step + abs(top[j * 10 + 1] - top[j * 10]) / 256 / conversions
-  let j = j + 1
+let m = 0
+while m lt settled
+  let j = (conversions + m) * 10
+  let step = step + abs(top[j + 1] - top[j]) / 256 / settled
+  let m = m + 1
 end
 let step_mv = step * 1e3
 
@@ -171,27 +205,31 @@ let step_mv = step * 1e3
 let compared = 0
 let held_off = 1
 let residual = 0
-let worst_index = -1
-let index = 0
-while index lt decisions
-  let k = floor(index / 10)
-  let above = 2^(10 - index + k * 10)
-  let same_trial = floor(codes[k] / above) eq floor(codes[k + conversions] / above)
-  let compared = compared + same_trial
-  let held_off = held_off * ((wait[index + decisions] - wait[index]) gt 5n)
-  let error = same_trial * abs(top[index] - top[index + decisions]) / step
-  if error gt residual
-    let residual = error
-    let worst_index = index
-  end
-  let index = index + 1
-end
-let k = 0
-while k lt conversions
+let worst_conversion = -1
+let worst_decision = -1
+let m = 0
+while m lt settled
+  let k = match[m]
   let code_a = codes[k]
-  let code_b = codes[k + conversions]
-  echo "conversion $&k: code $&code_a, settled pass $&code_b"
-  let k = k + 1
+  let code_b = codes[conversions + m]
+  echo "settled conversion $&m repeats conversion $&k: code $&code_b"
+  let n = 0
+  while n lt 10
+    let index = k * 10 + n
+    let repeat = (conversions + m) * 10 + n
+    let above = 2^(10 - n)
+    let same_trial = floor(code_a / above) eq floor(code_b / above)
+    let compared = compared + same_trial
+    let held_off = held_off * ((wait[repeat] - wait[index]) gt 5n)
+    let error = same_trial * abs(top[index] - top[repeat]) / step
+    if error gt residual
+      let residual = error
+      let worst_conversion = k
+      let worst_decision = n + 1
+    end
+    let n = n + 1
+  end
+  let m = m + 1
 end
 
 * print the figures that were measured
@@ -205,11 +243,9 @@ else
   echo "a conversion made fewer than ten decisions, so no time or plate range is printed"
 end
 echo "settled pass: t_decide $&t_settled ns, top-plate step of one LSB $&step_mv mV"
-let worst_conversion = floor(worst_index / 10)
-let worst_decision = worst_index - worst_conversion * 10 + 1
 echo "settled pass: $&compared decisions compared, held off $&held_off"
 echo "settled pass: largest residual at conversion $&worst_conversion, decision $&worst_decision"
-if (missing eq 0) * held_off * (step gt 1m) * (compared ge conversions) eq 1
+if (missing eq 0) * held_off * (step gt 1m) * (compared ge settled) eq 1
   echo "dac_residual_lsb = $&residual"
 else
   echo "the settled pass missed a decision or was not held off, so no residual is printed"
