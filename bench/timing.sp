@@ -2,28 +2,34 @@
 
 .include converter.inc
 
-* Clock high from the operating point, then one 100 ns hold phase that charges the boost capacitors, then
-* 1 MHz with the first measured hold edge at 0.9 us. The operating point leaves the bootstrapped gates at
-* their leakage levels, so the conversion of that short hold phase is not measured.
+* Clock high from the operating point for 11.3 us, then 1 MHz. The first decision of +1.1 V reads its largest
+* residual when the zero before it follows a long tracking phase, so the deck tracks as long as the
+* 17-conversion clock does before its first hold edge.
 VCLK CLKS 0 pwl(
-+ 0u {vdd} 0.3u {vdd} 0.301u 0 0.4u 0
-+ 0.401u {vdd} 0.9u {vdd} 0.901u 0 1.4u 0
-+ 1.401u {vdd} 1.9u {vdd} 1.901u 0 2.4u 0
-+ 2.401u {vdd} 2.9u {vdd} 2.901u 0 3.4u 0
-+ 3.401u {vdd} 3.9u {vdd} 3.901u 0 4.4u 0
-+ 4.401u {vdd} 4.9u {vdd} 4.901u 0 5.4u 0
-+ 5.401u {vdd} 5.9u {vdd} 5.901u 0 6.4u 0
-+ 6.401u {vdd})
++ 0u {vdd} 11.3u {vdd} 11.301u 0 11.8u 0
++ 11.801u {vdd} 12.3u {vdd} 12.301u 0 12.8u 0
++ 12.801u {vdd} 13.3u {vdd} 13.301u 0 13.8u 0
++ 13.801u {vdd} 14.3u {vdd} 14.301u 0 14.8u 0
++ 14.801u {vdd} 15.3u {vdd} 15.301u 0 15.8u 0
++ 15.801u {vdd} 16.3u {vdd} 16.301u 0 16.8u 0
++ 16.801u {vdd} 17.3u {vdd} 17.301u 0 17.8u 0
++ 17.801u {vdd})
 
 * levels in conversion order, each set 5 to 25 ns into the tracking phase before its hold edge
 VINPS INPS 0 pwl(
-+ 0n 0.600000 1405n 0.600000 1425n 1.150000 2405n 1.150000
-+ 2425n 0.050000 3405n 0.050000 3425n 0.598828 4405n 0.598828
-+ 4425n 1.150000 5405n 1.150000 5425n 0.050000)
++ 0n 0.600000 11805n 0.600000 11825n 1.150000 12805n 1.150000
++ 12825n 0.050000 13805n 0.050000 13825n 0.598828 14805n 0.598828
++ 14825n 0.600000 15805n 0.600000 15825n 1.150000 16805n 1.150000
++ 16825n 0.050000)
 VINNS INNS 0 pwl(
-+ 0n 0.600000 1405n 0.600000 1425n 0.050000 2405n 0.050000
-+ 2425n 1.150000 3405n 1.150000 3425n 0.601172 4405n 0.601172
-+ 4425n 0.050000 5405n 0.050000 5425n 1.150000)
++ 0n 0.600000 11805n 0.600000 11825n 0.050000 12805n 0.050000
++ 12825n 1.150000 13805n 1.150000 13825n 0.601172 14805n 0.601172
++ 14825n 0.600000 15805n 0.600000 15825n 0.050000 16805n 0.050000
++ 16825n 1.150000)
+
+* Start the refresh ramp empty, as the clock's rise at 1.2 us leaves it in the 17-conversion clock, so that
+* the refreshes of the long phase fall at the same times before the first hold edge.
+.ic v(xdut.xclkgen.ramp)=0
 
 .csparam supply = {vdd}
 .csparam reference = {vref}
@@ -34,7 +40,7 @@ VINNS INNS 0 pwl(
 
 .control
 set num_threads=1
-save v(halfvdd) v(clk) v(xdut.ready) v(xdut.clkl) v(xdut.topp) v(xdut.topn)
+save v(halfvdd) v(clk) v(xdut.clkb) v(xdut.xclkgen.busy) v(xdut.ready) v(xdut.clkl) v(xdut.topp) v(xdut.topn)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 + v(xdut.xdac.bp9) v(xdut.xdac.bp8) v(xdut.xdac.bp7) v(xdut.xdac.bp6) v(xdut.xdac.bp5)
 + v(xdut.xdac.bp4) v(xdut.xdac.bp3) v(xdut.xdac.bp2) v(xdut.xdac.bp1) v(xdut.xdac.bp0)
@@ -43,23 +49,28 @@ save v(halfvdd) v(clk) v(xdut.ready) v(xdut.clkl) v(xdut.topp) v(xdut.topn)
 + v(xdut.xdac.bsp) v(xdut.xdac.bsn) v(xdut.xdac.btn)
 
 * Hold the supplies and the reference at their final values from the operating point, so that VCM starts
-* settled on its 20 pF and the bench needs no 11 us of tracking. Reset is released before the first hold edge.
+* settled on its 20 pF. Reset is released early in the long tracking phase.
 alter @vsup[pwl] = [ 0 $&supply 1u $&supply ]
 alter @vsupd[pwl] = [ 0 $&supply 1u $&supply ]
 alter @vrefs[pwl] = [ 0 $&reference 1u $&reference ]
 alter @vrst[pwl] = [ 0 0 0.1u 0 0.11u $&supply ]
 
-* Convert zero, both ends of the range and one LSB below zero at the converter's own timing, then both ends
-* again with every latch clock held off longer, in one transient. The held-off pass gives the settled top-plate difference
-* for the same trial code, and the previous decision's kickback has died away by its latch clock. A second
-* transient cannot be used, because the co-simulated loop keeps its state from the first one and never resets.
+* Convert zero, both ends of the range and one LSB below zero at the converter's own timing, then zero and
+* both ends again with every latch clock held off longer, in one transient. The held-off pass gives the
+* settled top-plate difference for the same trial code, and the previous decision's kickback has died away
+* by its latch clock. The settled zero gives the settled +1.1 V the same previous conversion as the first.
+* A second transient cannot be used, because the co-simulated loop keeps its state from the first one and
+* never resets.
 let conversions = 4
-let settled = 2
+let settled = 3
 let match = vector(settled)
-let match[0] = 1
-let match[1] = 2
+let match[0] = 0
+let match[1] = 1
+let match[2] = 2
 let total = conversions + settled
+let pins = vector(total)
 let hold = vector(total)
+let ends = vector(total)
 let top = vector(10 * total)
 let wait = vector(10 * total)
 let codes = vector(total)
@@ -70,8 +81,8 @@ let shortest = vector(2)
 let stretch = 1
 
 * pause in the tracking phase after the last conversion of the first pass
-stop when time > 4.55u
-tran 1n 6.6u
+stop when time > 14.95u
+tran 1n 18u
 
 let pass = 0
 while pass lt 2
@@ -110,11 +121,31 @@ while pass lt 2
   let k = 0
   while k lt count
     let j = first + k
-    let start = 0.8u + j * 1u
-    let edge = -1
-    meas tran edge when v(clk)=$&half fall=1 td=$&start
-    let missing = missing + (edge lt 0)
+    let start = 11.2u + j * 1u
+    let pin = -1
+    let rising = -1
+    meas tran pin when v(clk)=$&half fall=1 td=$&start
+    meas tran rising when v(clk)=$&half rise=1 td=$&start
+    let missing = missing + (pin lt 0) + (rising lt pin)
+
+    * Take the hold edge from CLKB where a refresh held CLKB high past the pin's edge, because the
+    * conversion and its first settling wait start there. At 11.3 us of tracking the refreshes miss the
+    * first hold edge at the five corners but not at ss_cold_hv_rc. CLKB must then stay low until the clock
+    * rises, so a refresh that leaves too little of the low phase counts as missing.
+    let internal = -1
+    let released = -1
+    meas tran internal when v(xdut.clkb)=$&half fall=1 td=$&start
+    meas tran released when v(xdut.clkb)=$&half rise=1 td=$&internal
+    let missing = missing + (internal lt 0) + (released lt rising)
+    let edge = pin
+    if internal gt (pin + 5n)
+      let edge = internal
+      let delay = (internal - pin) * 1e9
+      echo "conversion $&j: a refresh held the hold edge $&delay ns past the clock pin"
+    end
+    let pins[j] = pin
     let hold[j] = edge
+    let ends[j] = rising
     let previous = edge
     let n = 1
     while n le 10
@@ -143,7 +174,7 @@ while pass lt 2
     let worst[pass] = max(worst[pass], ready - edge)
 
     * read the code 50 ns after the clock rise that ends the conversion
-    let tread = edge + 0.55u
+    let tread = rising + 50n
     let code = 0
     let bit = 0
     while bit lt 10
@@ -160,13 +191,24 @@ while pass lt 2
   if pass eq 0
     let missing_first = missing
 
+    * report how far the first hold edge fell from the last refresh of the long phase
+    let refresh_start = -1
+    let refresh_end = -1
+    meas tran refresh_start when v(xdut.xclkgen.busy)=$&half rise=last
+    meas tran refresh_end when v(xdut.xclkgen.busy)=$&half fall=last
+    let missing_first = missing_first + (refresh_end lt 0) + (refresh_end gt hold[0])
+    let refresh_from = refresh_start * 1e6
+    let refresh_to = refresh_end * 1e6
+    let refresh_lead = (pins[0] - refresh_end) * 1e9
+    echo "long tracking phase: last refresh from $&refresh_from to $&refresh_to us, $&refresh_lead ns before the clock pin's hold edge"
+
     * bottom-plate range from each hold edge to the next clock rise, while the plates are driven
     let plate_min = 10
     let plate_max = -10
     let j = 0
     while j lt conversions
       let from = hold[j]
-      let to = hold[j] + 0.49u
+      let to = ends[j] - 10n
       let lowest = 10
       foreach plate bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bsp bsn btn
         let plate_low = 10
