@@ -647,6 +647,19 @@ the only check in CI of VCM settling from a cold start before the first conversi
 tracking refresh on the whole converter, so the bench keeps its preamble. The 17 conversions are the bench's
 rows and stay.
 
+**Timing.** The timing bench now starts from the operating point with the supplies up, tracks for 11.3 us
+as before, converts zero, +1.1 V, -1.1 V and -1 LSB, and repeats zero, +1.1 V and -1.1 V with the latch
+clocks held off. The old deck's +1 LSB made the same ten trial codes as zero, and its other repeats carried
+no worst case. The new deck reads t_decide, the READY period and the bottom plates as the old one did on the
+same circuits (282.60 against 282.58 ns and 27.13 ns at ss_hot, 188.36 ns at tt), in 253 to 305 s against
+395 to 469 s at ss_hot and tt. Its DAC residual at ss_hot reads 0.041 LSB against the old deck's 0.032 LSB,
+because the old deck's supply ramp left VCM 5.3 mV short of its final value at the first hold edge, still
+settling with a time constant of about 4 us; with the old deck's start the new sequence reads 0.031 LSB. At
+half the step the new deck reads 0.042 LSB at ss_hot. A refresh can fall on the first hold edge (at
+ss_cold_hv_rc it delays it by 60 ns), so the deck takes that edge from CLKB where CLKB falls more than 5 ns
+after CLK. The 0.093 LSB of the earlier release came from the circuits without the refresh, whose gates had
+drooped over the 11 us of tracking at ss_hot.
+
 ## Sign-off configuration
 
 **Goals on bench figures were never judged.** The first goals on the latch, sampler and settling figures
