@@ -657,8 +657,8 @@ because the old deck's supply ramp left VCM 5.3 mV short of its final value at t
 settling with a time constant of about 4 us; with the old deck's start the new sequence reads 0.031 LSB. At
 half the step the new deck reads 0.042 LSB at ss_hot. A refresh can fall on the first hold edge (at
 ss_cold_hv_rc it delays it by 60 ns), so the deck takes that edge from CLKB where CLKB falls more than 5 ns
-after CLK. The 0.093 LSB of the earlier release came from the circuits without the refresh, whose gates had
-drooped over the 11 us of tracking at ss_hot.
+after CLK. The earlier release's 0.093 LSB at ss_hot was read by the old deck on the circuits without the
+refresh. The cause of the change was not traced further.
 
 ## Sign-off configuration
 
