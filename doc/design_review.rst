@@ -306,7 +306,7 @@ the plan for tracking of any length against the offset trim and power-down plans
        and after about 100 us at ss_hot, and the first conversion after 11 us of tracking read 125.7 LSB off
        with VALID high.
      - serious
-     - A ramp in the clock generator, started by the internal tracking phase, holds the sampler alone for
+     - A ramp in the clock generator, started by its buffer of CLK, holds the sampler alone for
        35 to 61 ns once a microsecond, which recharges every boost capacitor. CLKB stays high through the
        refresh and its settling, so a hold edge that meets one waits.
      - tracking bench at the five corners in CI and at the six crossings (``make crossings``), and the
@@ -337,8 +337,8 @@ the plan for tracking of any length against the offset trim and power-down plans
    * - C5
      - An oscillator keyed to CLK runs through a sleep with CLK stopped high and draws 0.2 to 0.4 uA.
      - serious
-     - The refresh ramp is enabled by the clock generator's internal clock CLKB, not by CLK, so power-down
-       can hold it off. Power-down itself is not built.
+     - The refresh ramp is enabled by CKN, the clock generator's own buffer of CLK, which power-down can
+       hold off inside the clock generator. Power-down itself is not built.
      - ``power_down`` on the pending list.
    * - C6
      - A PMOS beside an input switch, gated at VDD while converting, sees 2.15 V when a bottom plate dips

@@ -153,16 +153,22 @@ XML2P CLKL LK0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 p
 * Tracking refresh
 
 * Each bootstrapped gate leaks back toward VDD while tracking, within microseconds at 125 C and fast
-* process. After about a microsecond of tracking, and then once a microsecond, REF holds the sampler alone
+* process. After about a microsecond of tracking, and then about once a microsecond, REF holds the sampler alone
 * for about 40 ns, which recharges each boost capacitor to exactly its start-of-tracking level, and lets it
 * track again. BUSY rises first and falls about 120 ns after REF, and it holds CLKB high, so the loop, the
 * drivers and EN never see a refresh. At 1 MS/s the 500 ns tracking phase ends before the first refresh.
 
+* enable the ramp from CLK itself, before BUSY joins it
+* Enabling it from CLKB, which BUSY holds high, gave the clock generator a second DC state with CLK low, in
+* which BUSY held CLKB high and EN low, and operating points of the leak bench landed on it.
+XMK1N CKN CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMK1P CKN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
 * charge the ramp while tracking
-XMRC RAMPS CK0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; off while converting, so the ramp draws nothing then
+XMRC RAMPS CKN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; off while converting, so the ramp draws nothing then
 XRRAMP RAMPS RAMP VSS sky130_fd_pr__res_high_po w=0.35 l=2400 ; 2.3 Mohm with 1 pF, about 1.3 us to the trip point at tt and 0.9 us at low passives
 XCRAMP RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XMRE RAMP CK0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; empty while converting
+XMRE RAMP CKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; empty while converting
 XMRD RAMP DREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; empties 1 pF in a few ns at the end of a refresh
 
 * detect the trip point

@@ -90,8 +90,8 @@ The figures that the specification leaves to the project are judged in the same 
 | Held error of a near-Nyquist sine after a constant-delay fit | at most 0.25 LSB | 0.053 (ss_hot) to 0.070 (ff_cold) LSB | sampler |
 | Largest voltage across a sampler device | at most 1.98 V | 1.66 to 1.87 V; 2.052 (ff_cold), 2.025 (ff_hot) V, unmet | sampler |
 | Top plates open ahead of the input gates | at least 0 ns | 0.427 (ff_cold) to 1.745 (ss_cold) ns | sampler |
-| Leak of a top plate over 0.3 to 1.5 V, switch off, DC | at most 0.5 nA | 0.0132 nA (ss_hot, ff_hot) | leak |
-| Leak of an LSB node over its range, reset off, DC | at most 16 nA | 0.148 nA (ff_hot) | leak |
+| Leak of a top plate over 0.3 to 1.5 V, switch off | at most 0.5 nA | 0.0146 nA (ff_hot) | leak |
+| Leak of an LSB node over its range, reset off | at most 16 nA | 0.148 nA (ff_hot) | leak |
 | Sample after an endless tracking phase against a fresh 500 ns phase, full-scale step | at most 0.1 LSB | 0.001 (ff_hot) to 0.015 (ss_hot) LSB | tracking, five corners, extracted |
 | Tracking time constant of the top and MSB bottom plates from that state | at most 20 ns | 2.0 (ff_hot) to 4.4 (ss_hot) ns top, 1.4 (ff_cold) to 4.4 (ss_hot) ns bottom | tracking, five corners, extracted |
 | Highest gate over source of a bootstrapped switch, refresh running | at most 1.98 V | 1.47 (ss_cold) to 1.76 (ff_hot) V | tracking, five corners, extracted |
@@ -142,8 +142,8 @@ VCM or an input switch near the top of the range at 1.62 V, and the top plates w
 top-plate switch would need about 90 um of standard device at ss, -40 C, 1.62 V, or an lvt device that leaks
 45 nA at ff, 125 C, 1.62 V. A flying capacitor that tops up each boost capacitor would need switches whose
 gates ride the boosted node, each a bootstrapped switch of its own, and a reference for the charge below VDD.
-The converter instead re-bootstraps the sampler: a ramp in the clock generator, started by the internal
-tracking phase, holds the sampler alone for a few tens of nanoseconds once a microsecond. That recharges each
+The converter instead re-bootstraps the sampler: a ramp in the clock generator, started by its own buffer
+of CLK, holds the sampler alone for a few tens of nanoseconds once a microsecond. That recharges each
 boost capacitor exactly as a hold phase does, so the boost returns to its start-of-tracking value and never
 above it, and every device sees the voltages of a 1 MS/s conversion. The cost is the delay of a hold edge
 that meets a refresh, stated under Connecting the IP. From the end state of an endless tracking phase, a

@@ -193,7 +193,7 @@ a microsecond at first. Both channel paths pull the node back toward VDD, which 
 slow the same decay, so the boost itself is refreshed.
 
 **Refresh.** The clock generator now holds a ramp (2.3 Mohm of res_high_po into 1 pF) that starts at each
-rising CLK. When it trips, BUSY holds the internal clock CLKB high and REF, one gate later, holds the
+rising CLK and is emptied while CLK is low. When it trips, BUSY holds the internal clock CLKB high and REF, one gate later, holds the
 sampler alone for 35 to 61 ns, which recharges each boost capacitor through XMCH to exactly the level that
 a hold phase leaves. The sampler then tracks again, and BUSY falls 147 to 279 ns after it rose, so a hold
 edge that falls during a refresh waits until the plates have settled. The ramp restarts after each refresh.
@@ -631,11 +631,16 @@ CI's ngspice runs added up to 11,507 CPU-seconds in a clean clone before this wo
 2,783, leak 1,235, offset 1,082, sampler 690, model 437, comparator 354, the rest under 300 each), about 96
 minutes on a machine of two cores before the flow.
 
-**Leak.** The leak bench now reads its currents from two .dc sweeps with CLK held low, at gmin of 1e-14 and
-1e-15 S, in 7 to 20 s a corner against 72 to 276 s for the transient. At the hot corners the figures agree
-with the transient's (0.0132 against 0.0146 nA on the top plate at ff_hot, where the transient carried 1.5 pA
-of gmin at 1.5 V, and 0.1476 against 0.1479 nA on the LSB node). At the cold corners the transient's
-figures were gmin's current, and the top plate now reads gmin's few attoamperes, which the deck says.
+**Leak (not reduced).** A deck that read both leaks from two .dc sweeps with CLK held low, at gmin of 1e-14
+and 1e-15 S, took 7 to 20 s a corner against 72 to 276 s for the transient, and on the circuits without the
+refresh it read the hot corners as the transient does (0.0132 against 0.0146 nA on the top plate at ff_hot,
+where the transient carries 1.5 pA of gmin at 1.5 V) and showed that the transient's cold-corner figures
+are gmin's current. With the refresh oscillator in the clock generator its operating point first landed, at
+ff, 125 C, 1.62 V with high passives, on the oscillator's DC state in which BUSY held CLKB high and EN low,
+which the deck's own check of the switch states caught. The ramp's enable was moved from CLKB to CLK, which
+removed that state, but the sweeps then failed to converge at gmin of 1e-14 or 1e-15 S at ff_cold and
+ff_cold_lv, and at 1e-12 and 1e-13 S gmin's share broke the deck's bound. The transient deck is kept, and
+its cost with it.
 
 **Transfer.** A run at tt takes 80,731 time points and 369,329 Newton iterations. The supply ramp and the
 11 us of tracking take 21 % of the points and 15 % of the iterations (96 s of 545 s). Each conversion takes
