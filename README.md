@@ -73,7 +73,7 @@ The figures that the specification leaves to the project are judged in the same 
 | Top plates open ahead of the input gates | at least 0 ns | 0.427 (ff_cold) to 1.745 (ss_cold) ns | sampler |
 | Leak of a top plate over 0.3 to 1.5 V, switch off | at most 0.5 nA | 0.0146 nA (ff_hot) | leak |
 | Leak of an LSB node over its range, reset off | at most 16 nA | 0.148 nA (ff_hot) | leak |
-| Sample after an endless tracking phase against a fresh 500 ns phase, full-scale step | at most 0.1 LSB | 0.001 (ff_hot) to 0.015 (ss_hot) LSB | tracking, five corners, extracted |
+| Sample after an endless tracking phase against a fresh 500 ns phase, full-scale step | at most 0.1 LSB | 0.002 (tt) to 0.012 (ss_hot) LSB | tracking, five corners, extracted |
 | Tracking time constant of the top and MSB bottom plates from that state | at most 20 ns | 2.0 (ff_hot) to 4.4 (ss_hot) ns top, 1.4 (ff_cold) to 4.4 (ss_hot) ns bottom | tracking, five corners, extracted |
 | Highest gate over source of a bootstrapped switch, refresh running | at most 1.98 V | 1.47 (ss_cold) to 1.76 (ff_hot) V | tracking, five corners, extracted |
 | DAC residual at the latch clock | at most 0.1 LSB | 0.0035 (ss_cold) to 0.093 (ss_hot) LSB | timing |

@@ -221,27 +221,26 @@ harsher state than the circuit would. It prints the end state at 1e-14 S beside 
 **Tracking bench.** The bench starts from the operating point of the tracking state, steps the input over
 the full range 400 ns before the hold edge in each direction, and compares the sampled top-plate difference
 with that of a fresh 500 ns phase on the same input. The runs below are `signoff sim` on the extracted array
-(five corners from the full-step half of `make halfstep`, crossings from `make crossings`, commit 650e400
-with the circuits of commit 62daf30).
+at commit 9a59aa7, whose clock generator enables the ramp from CLK.
 
 | Corner | Error against a fresh phase | Top, bottom time constant | Lowest, highest gate over source | First refresh, period | REF, BUSY |
 |---|---|---|---|---|---|
-| tt | 0.0034 LSB | 2.77, 1.47 ns | 1.403, 1.621 V | 1.25, 1.30 us | 47, 205 ns |
-| ss_cold | 0.0033 LSB | 3.14, 3.26 ns | 1.292, 1.472 V | 1.58, 1.66 us | 63, 281 ns |
-| ss_hot | 0.0149 LSB | 4.44, 4.37 ns | 1.282, 1.482 V | 1.71, 1.78 us | 56, 258 ns |
-| ff_cold | 0.0083 LSB | 2.25, 1.41 ns | 1.537, 1.744 V | 0.92, 0.96 us | 37, 159 ns |
-| ff_hot | 0.0010 LSB | 2.00, 3.35 ns | 1.356, 1.760 V | 1.02, 1.06 us | 37, 164 ns |
-| ss_cold_hv | 0.0019 LSB | 2.18, 3.62 ns | 1.620, 1.778 V | 1.51, 1.58 us | 58, 250 ns |
-| ss_hot_hv | 0.0014 LSB | 2.73, 2.99 ns | 1.580, 1.823 V | 1.68, 1.74 us | 56, 259 ns |
-| ff_cold_lv | 0.0049 LSB | 2.74, 1.47 ns | 1.226, 1.413 V | 0.95, 0.99 us | 38, 172 ns |
-| ff_hot_lv | 0.0134 LSB | 2.84, 3.09 ns | 1.094, 1.431 V | 1.04, 1.08 us | 37, 164 ns |
-| ss_cold_hv_rc | 0.0058 LSB | 1.74, 1.43 ns | 1.529, 1.729 V | 0.90, 0.94 us | 34, 147 ns |
-| ff_hot_lv_rc | 0.0225 LSB | 5.45, 13.96 ns | 1.109, 1.447 V | 1.74, 1.81 us | 61, 279 ns |
+| tt | 0.0024 LSB | 2.72, 1.47 ns | 1.392, 1.621 V | 1.25, 1.30 us | 47, 205 ns |
+| ss_cold | 0.0033 LSB | 3.14, 3.26 ns | 1.292, 1.471 V | 1.58, 1.66 us | 63, 281 ns |
+| ss_hot | 0.0115 LSB | 4.44, 4.37 ns | 1.280, 1.482 V | 1.71, 1.78 us | 56, 258 ns |
+| ff_cold | 0.0083 LSB | 2.17, 1.43 ns | 1.537, 1.744 V | 0.92, 0.96 us | 37, 159 ns |
+| ff_hot | 0.0049 LSB | 1.98, 3.35 ns | 1.358, 1.760 V | 1.02, 1.06 us | 37, 164 ns |
+| ss_cold_hv | 0.0024 LSB | 2.14, 3.62 ns | 1.614, 1.778 V | 1.51, 1.58 us | 58, 250 ns |
+| ss_hot_hv | 0.0019 LSB | 2.76, 2.99 ns | 1.580, 1.823 V | 1.68, 1.74 us | 56, 259 ns |
+| ff_cold_lv | 0.0053 LSB | 2.77, 1.47 ns | 1.226, 1.413 V | 0.95, 0.99 us | 38, 172 ns |
+| ff_hot_lv | 0.0158 LSB | 2.90, 3.09 ns | 1.094, 1.431 V | 1.03, 1.08 us | 37, 164 ns |
+| ss_cold_hv_rc | 0.0063 LSB | 1.72, 1.43 ns | 1.533, 1.728 V | 0.90, 0.94 us | 35, 147 ns |
+| ff_hot_lv_rc | 0.0244 LSB | 5.47, 13.62 ns | 1.109, 1.447 V | 1.74, 1.81 us | 61, 279 ns |
 
 The lowest gate over source is always the top-plate gate over VCM, taken just before each refresh after the
-first and at the hold edge. The highest is an input gate. At half the step (0.5 ns) the five corners read
-the same within 0.006 LSB, 0.14 ns and 0.01 V. Each run took 50 to 90 s of ngspice time at 1 ns and 85 to
-175 s at 0.5 ns.
+first and at the hold edge. The highest is an input gate. `make halfstep` on the five corners at commit 650e400, whose
+ramp was enabled from CLKB and otherwise the same, read the same figures at 1 ns and at 0.5 ns within 0.006
+LSB, 0.14 ns and 0.01 V. Each run took 50 to 90 s of ngspice time at 1 ns and 85 to 175 s at 0.5 ns.
 
 The refresh adds 4.9 uA to the analog supply while the converter tracks at tt (power bench, idle window of a
 long tracking phase, 52.99 uA against 48.10 uA on the circuits without the refresh at commit 5f26590), and
