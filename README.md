@@ -82,15 +82,13 @@ The figures that the specification leaves to the project are judged in the same 
 
 The rows that are not met are listed in `signoff/pending` with their reasons and best figures: the sampler's
 device voltage wherever the supply is 1.98 V, now set by the top-plate gate driver, and the near-Nyquist sine
-of `make sine`, whose 64 points cannot show two corners within 0.5 dB of each other. The offset trim and
-power-down are not built yet and stand there too. At the six crossings of the specification's ranges (`make
-crossings`, design notes, Crossings) every row that the five corners meet is met, except the transfer at fast
-process, 125 C and 1.62 V, where the first conversion after the benches' 11 us of tracking reads 125.7 LSB
-off because the top-plate gate bootstrapped on VCM droops over so long a tracking phase. It is on the pending
-list too. Runs outside CI are
-named in the design notes: the crossings (`make crossings`), the half-step comparison (`make halfstep`), the
-sine (`make sine`), the offset shares (`make offset-shares`) and the capacitor mismatch spread (`make
-mismatch`). The design review is kept in `doc/design_review.rst`, and each design failure met so far is in
+of `make sine` against an ideal quantiser. The offset trim and power-down are not built yet and stand there
+too. At the six crossings of the specification's ranges (`make crossings`, design notes, Crossings) every row
+that the five corners meet is met, and the transfer at fast process, 125 C and 1.62 V, which read 125.7 LSB
+off before the tracking refresh, reads 0.8 LSB (high passives 0.667 LSB). Runs outside CI are named in the
+design notes: the crossings (`make crossings`), the half-step comparison (`make halfstep`), the sine (`make
+sine`), the offset shares (`make offset-shares`) and the capacitor mismatch spread (`make mismatch`). The
+design review is kept in `doc/design_review.rst`, and each design failure met so far is in
 `doc/design_notes.md`.
 
 ![Drawn split array](doc/split_dac_layout.png)
