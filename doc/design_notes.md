@@ -619,6 +619,26 @@ by 1). Every rerun at 0.5 ns read the outlier back at the Gear code and
 within 0.4 LSB of the fit, so all four outliers are the trapezoidal rule's and not the circuit's, and none
 counts. Each window of four conversions took 304 to 360 s.
 
+**The first conversion after a long phase met a refresh (circuits with the tracking refresh).** `make sine`
+with Gear at 1 ns ran again at tt, at ss_cold_hv_rc and at ff_hot_lv at commit 50819bb, whose ramp was
+enabled from CLKB. The enable only matters when CLK falls during REF itself, which none of these records
+meets.
+
+| Corner | SNDR (ideal) | Loss | Largest error | Codes over 1 LSB | Time |
+|---|---|---|---|---|---|
+| tt | 61.29 dB (61.38 dB) | 0.08 dB | 0.518 LSB | none | 3407 s |
+| ff_hot_lv | 61.34 dB (61.62 dB) | 0.28 dB | 0.546 LSB | none | 2964 s |
+| ss_cold_hv_rc | 31.64 dB (62.44 dB) | 30.81 dB | 70.05 LSB (conversion 0) | 43 | 3681 s |
+
+At ss_cold_hv_rc the refresh runs every 0.94 us, and one began 90 ns before the first hold edge at 12.5 us.
+BUSY held CLKB high until 57 ns after the falling CLK, so the first sample was taken late, on a sine that
+moves by up to 3.4 V a microsecond, and conversion 0 reads 827 where the fit puts 757. The one wrong code
+pulls the fit, so the others read up to 3.7 LSB off it. A least-squares fit of conversions 1 to 63 alone at
+the same frequency, a one-off calculation outside the project's scripts, leaves each of them within 0.60
+LSB (0.32 LSB rms) and places conversion 0 on the sine 61 ns after its clock edge. The circuit does what it
+was designed to do, and the datasheet states the delay, but the sine goal is not met there and stays on the
+pending list.
+
 **A vector named after a node hid the node.** The first short run of the deck stopped at the second
 conversion with "VALID of conversion 1 was not read". The control section had stored the valid flag in a
 vector called `valid`, which replaced the node vector v(valid) for every later `meas`. The flag is now
