@@ -238,9 +238,8 @@ at commit 9a59aa7, whose clock generator enables the ramp from CLK.
 | ff_hot_lv_rc | 0.0244 LSB | 5.47, 13.62 ns | 1.109, 1.447 V | 1.74, 1.81 us | 61, 279 ns |
 
 The lowest gate over source is always the top-plate gate over VCM, taken just before each refresh after the
-first and at the hold edge. The highest is an input gate. `make halfstep` on the five corners at commit 650e400, whose
-ramp was enabled from CLKB and otherwise the same, read the same figures at 1 ns and at 0.5 ns within 0.006
-LSB, 0.14 ns and 0.01 V. Each run took 50 to 90 s of ngspice time at 1 ns and 85 to 175 s at 0.5 ns.
+first and at the hold edge. The highest is an input gate. `make halfstep` on the five corners at the same commit read the
+same figures at 1 ns and at 0.5 ns within 0.006 LSB, 0.15 ns and 0.03 V. Each run took 50 to 90 s of ngspice time at 1 ns and 85 to 175 s at 0.5 ns.
 
 The refresh adds 4.9 uA to the analog supply while the converter tracks at tt (power bench, idle window of a
 long tracking phase, 52.99 uA against 48.10 uA on the circuits without the refresh at commit 5f26590), and
