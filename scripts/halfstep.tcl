@@ -8,6 +8,8 @@ source [file join $root scripts corners.tcl]
 set benches [expr {[info exists env(HALFSTEP_BENCHES)] ? $env(HALFSTEP_BENCHES) : "transfer timing"}]
 set corners [expr {[info exists env(HALFSTEP_CORNERS)] ? $env(HALFSTEP_CORNERS)
     : [concat {tt ss_cold ss_hot ff_cold ff_hot} [corners::names]]}]
+# Accept the corners separated by commas, as signoff takes them, or by spaces
+set corners [regexp -all -inline {[^\s,]+} $corners]
 set jobs [expr {[info exists env(HALFSTEP_JOBS)] ? $env(HALFSTEP_JOBS) : 4}]
 set config [expr {[info exists env(HALFSTEP_CONFIG)] ? $env(HALFSTEP_CONFIG) : "kei_split"}]
 set out [file join $root build halfstep]
