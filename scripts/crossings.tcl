@@ -27,6 +27,8 @@ set extra(split_dac) ""
 # CROSSINGS_BENCHES and CROSSINGS_CORNERS keep only the benches and crossings that they name, for a rerun
 set only [expr {[info exists env(CROSSINGS_BENCHES)] ? $env(CROSSINGS_BENCHES) : ""}]
 set picked [expr {[info exists env(CROSSINGS_CORNERS)] ? $env(CROSSINGS_CORNERS) : [corners::names]}]
+set picked [regexp -all -inline {[^\s,]+} $picked]
+set only [regexp -all -inline {[^\s,]+} $only]
 set jobs [expr {[info exists env(CROSSINGS_JOBS)] ? $env(CROSSINGS_JOBS) : 4}]
 set flags [expr {[info exists env(CROSSINGS_FLAGS)] ? $env(CROSSINGS_FLAGS) : ""}]
 set out [expr {[info exists env(CROSSINGS_OUT)] ? $env(CROSSINGS_OUT) : "build/crossings"}]
