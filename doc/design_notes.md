@@ -714,6 +714,38 @@ passives). It also runs the timing bench at tt, ff_cold and ff_hot, and the tran
 copies of the configurations, so the locked corners stay as they are. The crossings are defined once, in
 `scripts/corners.tcl`, for `make crossings`, `make halfstep` and `make sine`.
 
+### Circuits with the tracking refresh
+
+The runs below are on the extracted array. The comparator, leak and tracking benches ran at commit
+d5242ee, whose circuits are those of this release. The sampler, noise, start-up, weights and transfer
+benches ran at commit 50819bb, whose ramp was enabled from CLKB. That enable only matters when CLK falls
+during REF itself, and none of those benches tracks long enough for a refresh before a hold edge except the
+transfer bench, whose first hold edge at ff_hot_lv and ff_hot_lv_rc falls after the last refresh's BUSY has
+ended (at least 230 ns before it by the refresh periods of the tracking bench).
+
+| Bench | ss_cold_hv | ss_hot_hv | ff_cold_lv | ff_hot_lv | ss_cold_hv_rc | ff_hot_lv_rc |
+|---|---|---|---|---|---|---|
+| transfer: error after the fit, model against transistors | not run | not run | not run | 0.8 LSB, 1 code | not run | 0.667 LSB, 0 |
+| comparator: wrong decisions, kick | 0, 0.0006 LSB | 0, 0.0003 LSB | 0, 0.0007 LSB | 0, 0.0002 LSB | 0, 0.0008 LSB | 0, 0.0002 LSB |
+| comparator: READY period | 20.94 ns | 24.85 ns | 14.12 ns | 16.31 ns | 13.48 ns | 25.80 ns |
+| leak: top plate, LSB node | 0.0038, 0.012 nA | 0.0136, 0.068 nA | 0.0044, 0.0030 nA | 0.0146, 0.149 nA | 0.0040, 0.0077 nA | 0.0142, 0.154 nA |
+| weights: dnl | 0.256 LSB | 0.254 LSB | 0.192 LSB | 0.192 LSB | 0.193 LSB | 0.256 LSB |
+| sampler: held error | 0.0612 LSB | 0.0511 LSB | 0.0688 LSB | 0.0657 LSB | 0.0741 LSB | 0.0502 LSB |
+| sampler: top plates open ahead of the input gates | 0.795 ns | 0.764 ns | 0.838 ns | 0.725 ns | 0.738 ns | 0.764 ns |
+| sampler: device voltage | 2.070 V (unmet) | 2.051 V (unmet) | 1.703 V | 1.660 V | 2.066 V (unmet) | 1.661 V |
+| noise | 0.187 mV | 0.248 mV | 0.195 mV | 0.257 mV | 0.185 mV | 0.260 mV |
+| startup | within the ramp | within the ramp | within the ramp | within the ramp | within the ramp | within the ramp |
+| tracking: error, top and bottom time constants | 0.0024 LSB, 2.14, 3.62 ns | 0.0019 LSB, 2.76, 2.99 ns | 0.0053 LSB, 2.77, 1.47 ns | 0.0158 LSB, 2.90, 3.09 ns | 0.0063 LSB, 1.72, 1.43 ns | 0.0244 LSB, 5.47, 13.62 ns |
+
+The transfer at ff_hot_lv, which read 125.7 LSB before the refresh, reads 0.8 LSB, and the same 16 codes at
+0.5 ns (`make halfstep`'s step halving, run by hand in a copy of the tree). The timing bench at ff_hot_lv
+reads the ten decisions in 166.97 ns with a DAC residual of 0.046 LSB, and 167.02 ns and 0.048 LSB at half
+its step. The transfer at the four other crossings and the timing bench at the other crossings were not run
+on the circuits with the refresh. The comparator at ss_cold_hv_rc first stopped with a time step too small,
+because its operating point, taken with CLK high, sat on the refresh oscillator's DC state; the bench now
+holds the ramp empty in its operating point, as the offset and model benches do. The leak at ss_cold_hv_rc,
+which did not finish in the last release, reads 0.0040 and 0.0077 nA.
+
 ### Circuits before the tracking refresh
 
 The runs below are on the extracted array with the top-plate gate driver and Gear in the converter benches
