@@ -166,7 +166,16 @@ XMK1P CKN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 
 * charge the ramp while tracking
 XMRC RAMPS CKN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; off while converting, so the ramp draws nothing then
-XRRAMP RAMPS RAMP VSS sky130_fd_pr__res_high_po w=0.35 l=2400 ; 2.3 Mohm with 1 pF, about 1.3 us to the trip point at tt and 0.9 us at low passives
+* The ramp resistor is written as the eight segments of its serpentine, because one 2400 um instance
+* stopped the operating point from converging at ff, -40 C with the clock low.
+XRRAMP0 RAMPS RAMPR1 VSS sky130_fd_pr__res_high_po w=0.35 l=300 ; 2.3 Mohm in all with 1 pF, about 1.3 us to the trip point at tt and 0.9 us at low passives
+XRRAMP1 RAMPR1 RAMPR2 VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRRAMP2 RAMPR2 RAMPR3 VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRRAMP3 RAMPR3 RAMPR4 VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRRAMP4 RAMPR4 RAMPR5 VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRRAMP5 RAMPR5 RAMPR6 VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRRAMP6 RAMPR6 RAMPR7 VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRRAMP7 RAMPR7 RAMP VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XCRAMP RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XMRE RAMP CKN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; empty while converting
 XMRD RAMP DREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; empties 1 pF in a few ns at the end of a refresh
