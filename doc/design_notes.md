@@ -205,6 +205,13 @@ The first ramp, 1.8 Mohm, tripped 0.69 us into the phase at ss, -40 C, 1.98 V wi
 to the 500 ns phase of a 1 MS/s clock, because the passives move the ramp by a factor of 1.7 between their
 corners. The resistor was lengthened to 2.3 Mohm.
 
+**One long resistor stopped the operating point.** The ramp resistor was first one res_high_po instance
+2400 um long. With it, the operating point of every bench that starts with CLK low failed gmin and source
+stepping at ff, -40 C, 1.98 V under the project's ngspice settings and fell back to a transient operating
+point: the leak bench there ran for more than 30 minutes in CI and the sampler bench's operating point was
+flagged as the fallback's. The same deck with the old clock generator, or with the resistor in eight series
+segments of 300 um, converges at once. The resistor is now written as the eight segments of its serpentine.
+
 **The tracking bench read a plate floating through a refresh as a slow plate.** The first tracking time
 constant was taken 5 to 25 ns after the input edge. At ss, -40 C, 1.98 V a refresh fell inside the edge,
 the plates floated through it, and the constant read 1e9 ns. The bench now measures 8 to 14 ns after the
