@@ -753,6 +753,21 @@ because its operating point, taken with CLK high, sat on the refresh oscillator'
 holds the ramp empty in its operating point, as the offset and model benches do. The leak at ss_cold_hv_rc,
 which did not finish in the last release, reads 0.0040 and 0.0077 nA.
 
+**After 1 ms of tracking.** `bench/long_tracking.sp` holds the whole converter (extracted array, Gear,
+1 ns) in tracking from 1.2 us to 1012.5 us and then converts the transfer bench's 16 levels and 0 V at
+1 MHz, each level 475 ns before its hold edge (`make crossings`, commit 62daf30, whose ramp was one 2400 um
+resistor enabled from CLKB).
+
+| Corner | TOPG, P gate, N gate over their sources at 1011.9 us | First code (-1.1 V) | Error after the fit | Zero code | Invalid codes | ngspice time |
+|---|---|---|---|---|---|---|
+| ss_hot | 1.294, 1.389, 1.392 V | 43 | 0.667 LSB | 512 | 0 | 9940 s |
+| ff_hot_lv | 1.149, 1.248, 1.254 V | 43 | 0.8 LSB | 512 | 0 | 9244 s |
+| ff_hot_lv_rc | 1.215, 1.302, 1.307 V | 43 | 0.667 LSB | 512 | 0 | 9105 s |
+
+The 16 codes at ss_hot and at ff_hot_lv are those of the transfer bench there, and the gates sit within the
+range that the tracking bench shows from its end state between refreshes (top-plate gate 1.094 V at the
+lowest at ff_hot_lv), so the bench's end state is the one that the transient reaches.
+
 ### Circuits before the tracking refresh
 
 The runs below are on the extracted array with the top-plate gate driver and Gear in the converter benches
