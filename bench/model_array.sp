@@ -233,6 +233,9 @@ let mean_v = mean(boost_v)
 let slope = mean((boost_x - mean_x) * (boost_v - mean_v)) / mean((boost_x - mean_x) * (boost_x - mean_x))
 
 * tau of the MSB switch copy over 0 to 1.2 V, from the phase at 100 MHz
+* The copy does not depend on the clock, so hold CLK low for the small-signal runs: with CLK high the clock
+* generator's refresh oscillator has no rest state, and each operating point fell back to a transient one.
+alter vclk dc = 0
 let x = 0
 while x le 1.2001
   let boost = mean_v + slope * (x - mean_x)

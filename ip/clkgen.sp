@@ -189,7 +189,11 @@ XMW3N RTS RT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 XMW3P RTS RT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * stretch BUSY past the refresh
-XMBX BX RTS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+* XMBXC lets BUSY rise only while CLK is high. The ramp takes a few nanoseconds to empty after CLK falls at
+* ss, -40 C, and a trip in that time started a refresh after the hold edge and cost the conversion two
+* decisions (timing bench, ss_cold).
+XMBXC BXM CKN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XMBX BX RTS BXM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XRBX BX VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500 ; 490 kohm with 300 fF, about 120 ns of settling after REF at tt
 XCBX BX VSS sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 XMB2NX BXB BX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
