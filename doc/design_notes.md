@@ -212,6 +212,22 @@ point: the leak bench there ran for more than 30 minutes in CI and the sampler b
 flagged as the fallback's. The same deck with the old clock generator, or with the resistor in eight series
 segments of 300 um, converges at once. The resistor is now written as the eight segments of its serpentine.
 
+**A refresh started after the hold edge.** In CI's timing bench at ss_cold the ramp was a few millivolts
+below its trip point when CLK fell after the 11.3 us phase. The ramp takes a few nanoseconds to empty at
+ss, -40 C, the trip came 12 ns after the hold edge, BUSY rose, CLKB rose again, and the conversion lost two
+decisions. A PMOS gated by CKN now sits in series with the BUSY pull-up, so BUSY can only rise while CLK is
+high, and the same deck reads all ten decisions in 261.47 ns there. The race left is the delay of CKN
+behind CLK, a fraction of a nanosecond. The tracking figures above were taken before this device and before
+the ramp resistor was split; both change nothing unless CLK falls within a few nanoseconds of a trip
+(tracking bench at tt, ss_cold and ff_hot after both changes: errors 0.0038 to 0.0068 LSB, time constants
+at most 3.35 ns, highest gate over source 1.760 V).
+
+**Small-signal runs with CLK high.** The model bench's array deck measures the input switch copy's time
+constant in .ac runs after its transient. Their operating points were taken with CLK high, where the
+refresh oscillator has no rest state, and each one fell back to a transient operating point, so the deck took
+1330 s at ff_cold in CI. The deck now sets CLK low for those runs, which the switch copy does not see, and
+takes 150 s there with the same figures (SNDR 60.73 dB, dnl 0.19 LSB, `signoff sim`, ff_cold).
+
 **The tracking bench read a plate floating through a refresh as a slow plate.** The first tracking time
 constant was taken 5 to 25 ns after the input edge. At ss, -40 C, 1.98 V a refresh fell inside the edge,
 the plates floated through it, and the constant read 1e9 ns. The bench now measures 8 to 14 ns after the
