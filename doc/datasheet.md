@@ -2,7 +2,7 @@
 
 kei-split is a 10-bit, 1 MS/s differential successive-approximation ADC for the SKY130 process (sky130A
 kit). It converts a plus and minus 1.2 V differential input at a 0.6 V common mode against a 1.2 V
-reference, draws 60 uA from its analog supply at 1 MS/s, and holds 60.3 dB SNDR or better near Nyquist on
+reference, draws 60.5 uA from its analog supply at 1 MS/s, and holds 60.3 dB SNDR or better near Nyquist on
 the real-number model at every corner. It is meant for housekeeping channels (rail and battery voltages,
 load current) where readings are averaged, so its own noise sits well below one LSB (2.344 mV).
 
@@ -62,15 +62,15 @@ the model bench simulates at the same corner.
 | Transfer, 16 levels over plus and minus 1.1 V, after an endpoint fit | at most 2 LSB | 0.667 (ss_cold, ss_hot) to 0.8 (tt, ff_cold, ff_hot) LSB | transfer, five corners, transistors, extracted |
 | Code at 0 V differential, unfitted | | 512 at each corner | transfer, five corners, transistors, extracted |
 | Model against transistors at the 16 levels | at most 1 LSB | 0 (tt, ss_cold, ss_hot) to 1 (ff_cold, ff_hot) code | transfer, five corners, model and transistors, extracted |
-| SNDR, -0.5 dBFS at 497.8 kHz, 1 MS/s, 4096 points | at least 58 dB (60 dB stretch) | 60.34 (ff_hot) to 60.83 (ss_cold) dB | model, five corners, extracted weights |
+| SNDR, -0.5 dBFS at 497.8 kHz, 1 MS/s, 4096 points | at least 58 dB (60 dB stretch) | 60.32 (ff_hot) to 60.84 dB | model, five corners, extracted weights |
 | SFDR, same record | | 80.8 (ff_cold) to 84.1 (ss_hot) dB | model, five corners |
 | Systematic DNL | at most 0.6 LSB | 0.16 (tt) to 0.25 (ss_hot) LSB | model, five corners, extracted weights |
-| INL | at most 1 LSB (stretch) | 0.09 (tt) to 0.17 (ff_cold) LSB | model, five corners, extracted weights |
+| INL | at most 1 LSB (stretch) | 0.10 to 0.18 (ff_cold) LSB | model, five corners, extracted weights |
 | Comparator input-referred noise, estimate from .noise | at most 0.35 mV rms | 0.191 (ff_cold) to 0.253 (ff_hot) mV | noise, five corners, transistors |
-| Converter offset, 30 fixed-seed mismatch samples | sigma at most 3.5 mV | 2.87 mV | offset, tt, transistors, extracted |
-| Hold edge to the tenth decision | at most 450 ns | 261.4 (ss_cold), 282.5 (ss_hot) ns | timing, slow corners, transistors, extracted |
+| Converter offset, 30 fixed-seed mismatch samples | sigma at most 3.5 mV | 2.59 mV | offset, tt, transistors, extracted |
+| Hold edge to the tenth decision | at most 450 ns | 261.5 (ss_cold), 282.6 (ss_hot) ns | timing, slow corners, transistors, extracted |
 | Shortest READY period | at least 10 ns | 12.39 (ff_cold) to 27.12 (ss_hot) ns | timing, five corners, extracted |
-| Analog and driver supply current at 1 MS/s | at most 100 uA | 60.05 uA | power, tt, transistors, extracted |
+| Analog and driver supply current at 1 MS/s | at most 100 uA | 60.47 uA | power, tt, transistors, extracted |
 | Start-up, supply ramp to bias within 5 % | at most 10 us | within the 10 us ramp | startup, five corners, transistors |
 | Loop codes against the model | 0 mismatches, 1024 codes | 0 mismatches, 1024 codes | loop, Icarus, model comparator |
 | Outputs unknown after reset | 0 | 0 | reset, Icarus |
@@ -87,15 +87,15 @@ The figures that the specification leaves to the project are judged in the same 
 | DOUT settled ahead of READY | at least 0.3 ns | 0.44 (ff_cold) to 1.07 (ss_cold) ns | latch |
 | Wrong decisions on floating top plates, clocked by the clock generator | 0 | 0 at each corner | comparator |
 | Preamplifier kick into the next decision | at most 0.1 LSB | 0.0002 (ss_hot) to 0.0007 (ff_cold) LSB | comparator |
-| Held error of a near-Nyquist sine after a constant-delay fit | at most 0.25 LSB | 0.053 (ss_hot) to 0.070 (ff_cold) LSB | sampler |
+| Held error of a near-Nyquist sine after a constant-delay fit | at most 0.25 LSB | 0.051 to 0.070 (ff_cold) LSB | sampler |
 | Largest voltage across a sampler device | at most 1.98 V | 1.66 to 1.87 V; 2.052 (ff_cold), 2.025 (ff_hot) V, unmet | sampler |
 | Top plates open ahead of the input gates | at least 0 ns | 0.427 (ff_cold) to 1.745 (ss_cold) ns | sampler |
 | Leak of a top plate over 0.3 to 1.5 V, switch off | at most 0.5 nA | 0.0146 nA (ff_hot) | leak |
 | Leak of an LSB node over its range, reset off | at most 16 nA | 0.148 nA (ff_hot) | leak |
-| Sample after an endless tracking phase against a fresh 500 ns phase, full-scale step | at most 0.1 LSB | 0.002 (tt) to 0.012 (ss_hot) LSB | tracking, five corners, extracted |
+| Sample after an endless tracking phase against a fresh 500 ns phase, full-scale step | at most 0.1 LSB | 0.004 to 0.014 (ss_hot) LSB | tracking, five corners, extracted |
 | Tracking time constant of the top and MSB bottom plates from that state | at most 20 ns | 2.0 (ff_hot) to 4.4 (ss_hot) ns top, 1.4 (ff_cold) to 4.4 (ss_hot) ns bottom | tracking, five corners, extracted |
 | Highest gate over source of a bootstrapped switch, refresh running | at most 1.98 V | 1.47 (ss_cold) to 1.76 (ff_hot) V | tracking, five corners, extracted |
-| DAC residual at the latch clock | at most 0.1 LSB | 0.0035 (ss_cold) to 0.093 (ss_hot) LSB | timing |
+| DAC residual at the latch clock | at most 0.1 LSB | 0.0037 (ss_cold) to 0.047 (ss_hot) LSB | timing |
 | Lowest bottom plate after the hold edge | at least -0.3 V | -0.167 V (ss_cold) | timing |
 | Capture of the code ahead of the loop's clear | at least 0 ns | 3.845 ns, fast corner | flow |
 
@@ -155,8 +155,8 @@ mismatch constant is a third of the lvt PMOS's. The pair is 40 um by 0.5 um a de
 noise estimate is 0.19 to 0.25 mV at the top plates. The resistor loads of 24 kohm set a gain of about 9 that
 tracks the constant-gm bias over corners, and two minimum diode clamps keep a full-scale residue from
 dragging the top plate through the pair's gate capacitance. The StrongARM latch takes the preamplifier's
-outputs near VDD minus 0.45 V, and an SR stage holds DOUT through the latch reset. Offset sigma is 2.87 mV
-at tt (2.62 mV with the earlier top-plate switches), of which the pair gives 2.06 mV and the latch 1.84 mV
+outputs near VDD minus 0.45 V, and an SR stage holds DOUT through the latch reset. Offset sigma is 2.59 mV
+at tt in CI with the tracking refresh (2.87 mV in the release before it, 2.62 mV with the earlier top-plate switches), of which the pair gives 2.06 mV and the latch 1.84 mV
 (offset shares, design notes).
 
 **Asynchronous loop.** The loop is clocked by READY and so takes each decision as soon as the latch resolves.
@@ -170,7 +170,7 @@ the slow and fast corners in the stock OpenROAD flow.
 and two replicas of the slowest DAC paths, a scaled MSB ground switch and a scaled PMOS switch to VREF on MIM
 units, driven like the real ones. The replicas track the switches over process, supply and temperature,
 where a bias-derived delay would shrink when hot while the switches slow down. The RC timer keeps the READY
-period at 10 ns or more at fast corners. The top plates are within 0.093 LSB of their settled value at every
+period at 10 ns or more at fast corners. The top plates are within 0.047 LSB of their settled value at every
 latch clock (timing, five corners, worst at ss_hot).
 
 **Layout.** The split array and its switches are drawn by a Magic script from the kit's cap_mim_m3_1 and MOS

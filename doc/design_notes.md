@@ -706,6 +706,17 @@ ss_cold_hv_rc it delays it by 60 ns), so the deck takes that edge from CLKB wher
 after CLK. The earlier release's 0.093 LSB at ss_hot was read by the old deck on the circuits without the
 refresh. The cause of the change was not traced further.
 
+**This release in CI.** A clean clone at commit a40be02 with an empty HOME and nothing else running passed
+`.ci/run` in 1621 s of wall time with 10,852 s of ngspice time in all: transfer 5,101, timing 1,735, offset
+1,241, sampler 536, model 377, the SNDR fault 368, leak 353, power 338, tracking 311, comparator 284, and the
+rest under 70 s each. The sum stays over the 8,000 s that a machine of two cores would need to finish CI in
+time. The transfer bench is the reason: its 17 conversions are its rows, its cost is set by the decisions'
+time steps and not by the preamble or the maximum step, and it read 4,175 s in the clean CI before this
+release, so the refresh and the run-to-run spread of a shared machine move it by a fifth. Cutting it needs a
+cheaper integration of the decisions with half-step evidence at every corner, which was not attempted. The
+sampler bench's operating point at ff_cold still converges only through ngspice's transient fallback, which
+`signoff` notes; its figures there match the earlier release's.
+
 ## Sign-off configuration
 
 **Goals on bench figures were never judged.** The first goals on the latch, sampler and settling figures
