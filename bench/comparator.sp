@@ -37,6 +37,7 @@ Xclkgen VDD 0 VREF CLK READY DONE CLKB TRACK TOPSW TOPSWB INSW INSWB EN CLKL clk
 * The operating point is taken with CLK high, where the clock generator's refresh ramp has no rest state;
 * hold it empty there, as at the start of a tracking phase.
 .ic v(xclkgen.ramp)=0
+
 * top-plate gate from the sampler's driver on VCM; the input sides run at the common mode and carry
 * the gates of the input switches, about 41 fF a side
 VINCM INCM 0 0.6

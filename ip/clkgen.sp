@@ -154,9 +154,9 @@ XML2P CLKL LK0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 p
 
 * Each bootstrapped gate leaks back toward VDD while tracking, within microseconds at 125 C and fast
 * process. After about a microsecond of tracking, and then about once a microsecond, REF holds the sampler alone
-* for about 40 ns, which recharges each boost capacitor to exactly its start-of-tracking level, and lets it
-* track again. BUSY rises first and falls about 120 ns after REF, and it holds CLKB high, so the loop, the
-* drivers and EN never see a refresh. At 1 MS/s the 500 ns tracking phase ends before the first refresh.
+* for 35 to 61 ns, which recharges each boost capacitor to exactly its start-of-tracking level, and lets it
+* track again. BUSY rises first and falls 110 to 220 ns after REF ends, and it holds CLKB high, so the loop,
+* the drivers and EN never see a refresh. At 1 MS/s the 500 ns tracking phase ends before the first refresh.
 
 * enable the ramp from CLK itself, before BUSY joins it
 * Enabling it from CLKB, which BUSY holds high, gave the clock generator a second DC state with CLK low, in
@@ -194,7 +194,7 @@ XMW3P RTS RT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 * decisions (timing bench, ss_cold).
 XMBXC BXM CKN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XMBX BX RTS BXM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XRBX BX VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500 ; 490 kohm with 300 fF, about 120 ns of settling after REF at tt
+XRBX BX VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500 ; 490 kohm with 300 fF, about 160 ns of settling after REF at tt
 XCBX BX VSS sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 XMB2NX BXB BX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMB2PX BXB BX VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
