@@ -772,7 +772,8 @@ ended (at least 230 ns before it by the refresh periods of the tracking bench).
 | tracking: error, top and bottom time constants | 0.0024 LSB, 2.14, 3.62 ns | 0.0019 LSB, 2.76, 2.99 ns | 0.0053 LSB, 2.77, 1.47 ns | 0.0158 LSB, 2.90, 3.09 ns | 0.0063 LSB, 1.72, 1.43 ns | 0.0244 LSB, 5.47, 13.62 ns |
 
 The transfer at ff_hot_lv, which read 125.7 LSB before the refresh, reads 0.8 LSB, and the same 16 codes at
-0.5 ns (`make halfstep`'s step halving, run by hand in a copy of the tree). The timing bench at ff_hot_lv
+0.5 ns (`make halfstep`'s step halving, run by hand in a copy of the tree at commit 1da5aac). At ss_hot the
+same half-step copy reads the 16 codes that CI's full-step run of commit a40be02 reads. The timing bench at ff_hot_lv
 reads the ten decisions in 166.97 ns with a DAC residual of 0.046 LSB, and 167.02 ns and 0.048 LSB at half
 its step. The transfer at the four other crossings and the timing bench at the other crossings were not run
 on the circuits with the refresh. The comparator at ss_cold_hv_rc first stopped with a time step too small,
