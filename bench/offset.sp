@@ -66,7 +66,9 @@ Xlatch VDD 0 OUTP OUTN CLKL DOUT READY latch
 CLDOUT DOUT 0 5f
 CLREADY READY 0 5f
 
-.options klu
+* Gear integration, because the trapezoidal rule rings on the floating top plates, and each step of the
+* bisection decides a fraction of a millivolt from balance
+.options klu method=gear
 
 .control
 set num_threads=1

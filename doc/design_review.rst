@@ -56,7 +56,7 @@ Findings of the first review
      - A pfet_01v8_lvt input pair cannot reach the offset limit.
      - serious
      - NMOS input pair at a 0.9 V input common mode, 40 um by 0.5 um a device, sized for noise.
-     - offset bench (30 samples, sigma 2.62 mV at tt in CI, extracted array), and the noise bench prints the tail headroom at every
+     - offset bench (30 samples, sigma 1.67 mV at tt in CI, extracted array), and the noise bench prints the tail headroom at every
        corner.
    * - R7
      - READY would run faster than the 100 MHz strobe at fast corners.
@@ -178,6 +178,12 @@ Cases of the review of the first converter
        range.
      - sampler bench at every corner, tracking a near-Nyquist sine through the clock generator's phases,
        with project goals on the held error (0.25 LSB), the device voltages and the phase order.
+   * - V7
+     - With the trapezoidal rule the offset bench misread decisions near balance on the floating top
+       plates: 2.59 mV sigma at tt.
+     - minor
+     - The offset bench integrates with Gear (1.67 mV).
+     - offset bench, tt, 30 samples, in CI.
 
 Cases of the review of the drawn-array and model work
 -----------------------------------------------------

@@ -48,7 +48,7 @@ drawn and extracted, unless its row says otherwise. "Model" rows come from the r
 | Systematic DNL | at most 0.6 LSB | 0.16 (tt) to 0.25 (ss_hot) LSB | model, five corners, extracted weights |
 | INL | at most 1 LSB (stretch) | 0.10 to 0.18 (ff_cold) LSB | model, five corners, extracted weights |
 | Comparator input-referred noise, estimate from .noise | at most 0.35 mV rms | 0.191 (ff_cold) to 0.253 (ff_hot) mV | noise, five corners, transistors |
-| Converter offset, 30 fixed-seed mismatch samples | sigma at most 3.5 mV | 2.59 mV | offset, tt, transistors, extracted |
+| Converter offset, 30 fixed-seed mismatch samples | sigma at most 3.5 mV | 1.67 mV | offset, tt, transistors, extracted |
 | Hold edge to the tenth decision | at most 450 ns | 261.5 (ss_cold), 282.6 (ss_hot) ns | timing, slow corners, transistors, extracted |
 | Shortest READY period | at least 10 ns | 12.39 (ff_cold) to 27.12 (ss_hot) ns | timing, five corners, extracted |
 | Analog and driver supply current at 1 MS/s | at most 100 uA | 60.47 uA | power, tt, transistors, extracted |

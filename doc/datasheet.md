@@ -67,7 +67,7 @@ the model bench simulates at the same corner.
 | Systematic DNL | at most 0.6 LSB | 0.16 (tt) to 0.25 (ss_hot) LSB | model, five corners, extracted weights |
 | INL | at most 1 LSB (stretch) | 0.10 to 0.18 (ff_cold) LSB | model, five corners, extracted weights |
 | Comparator input-referred noise, estimate from .noise | at most 0.35 mV rms | 0.191 (ff_cold) to 0.253 (ff_hot) mV | noise, five corners, transistors |
-| Converter offset, 30 fixed-seed mismatch samples | sigma at most 3.5 mV | 2.59 mV | offset, tt, transistors, extracted |
+| Converter offset, 30 fixed-seed mismatch samples | sigma at most 3.5 mV | 1.67 mV | offset, tt, transistors, extracted |
 | Hold edge to the tenth decision | at most 450 ns | 261.5 (ss_cold), 282.6 (ss_hot) ns | timing, slow corners, transistors, extracted |
 | Shortest READY period | at least 10 ns | 12.39 (ff_cold) to 27.12 (ss_hot) ns | timing, five corners, extracted |
 | Analog and driver supply current at 1 MS/s | at most 100 uA | 60.47 uA | power, tt, transistors, extracted |
@@ -155,9 +155,9 @@ mismatch constant is a third of the lvt PMOS's. The pair is 40 um by 0.5 um a de
 noise estimate is 0.19 to 0.25 mV at the top plates. The resistor loads of 24 kohm set a gain of about 9 that
 tracks the constant-gm bias over corners, and two minimum diode clamps keep a full-scale residue from
 dragging the top plate through the pair's gate capacitance. The StrongARM latch takes the preamplifier's
-outputs near VDD minus 0.45 V, and an SR stage holds DOUT through the latch reset. Offset sigma is 2.59 mV
-at tt in CI with the tracking refresh (2.87 mV in the release before it, 2.62 mV with the earlier top-plate switches), of which the pair gives 2.06 mV and the latch 1.84 mV
-(offset shares, design notes).
+outputs near VDD minus 0.45 V, and an SR stage holds DOUT through the latch reset. Offset sigma is 1.67 mV
+at tt in CI (offset bench, extracted array). On the schematic array the pair gives 0.99 mV, its loads
+0.32 mV and the latch 1.06 mV (offset shares, design notes).
 
 **Asynchronous loop.** The loop is clocked by READY and so takes each decision as soon as the latch resolves.
 A synchronous loop would need an internal clock of 20 MHz or more to fit ten decisions in the 500 ns low

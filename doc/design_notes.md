@@ -430,22 +430,25 @@ decision, so at the hot corners the kick also holds some of that leak and is an 
 
 ### Offset budget
 
+The offset bench integrates with Gear at ngspice's default reltol of 1e-3 and its 0.1 ns step. Seeds 1 to 5
+at tt (extracted array, run once outside CI) read the same at the 0.05 ns step, and at reltol 1e-4 and 1e-5
+within 0.125 mV of it, two steps of the bisection's 62.5 uV (within 0.0625 mV on three of the five).
+
 Each share below is the offset sigma of 30 fixed-seed samples of the offset bench at tt with only that share's
-devices mismatched (`make offset-shares`, schematic array of the converter before the bootstrapped sampler and
-the switch resizing, transmission-gate input switches). Every other device of the kit had its mismatch turned
-off inside its subcircuit. A sigma from 30 samples is known to about 13 % (one sigma).
+devices mismatched (`make offset-shares`, Gear, schematic array). Every other device of the kit had its
+mismatch turned off inside its subcircuit. A sigma from 30 samples is known to about 13 % (one sigma).
 
 | Share | Devices | Offset sigma |
 |---|---|---|
-| Preamplifier input pair | XM1, XM2 of the preamplifier | 2.06 mV |
-| Preamplifier loads | XRP, XRN | 1.05 mV |
-| Latch, referred through the preamplifier | every device of the latch | 1.84 mV |
-| Whole converter (CI, all devices, same array) | | 2.70 mV |
-| Whole converter (CI at commit 6f57f5d, extracted array, bootstrapped sampler) | | 2.62 mV |
+| Preamplifier input pair | XM1, XM2 of the preamplifier | 0.99 mV |
+| Preamplifier loads | XRP, XRN | 0.32 mV |
+| Latch, referred through the preamplifier | every device of the latch | 1.06 mV |
+| Whole converter (all devices, schematic array, `signoff sim` of the offset bench with `--schematic`) | | 1.47 mV |
+| Whole converter (CI, all devices, extracted array) | | 1.67 mV |
 
-The three shares add in quadrature to 2.95 mV, within the spread of 30 samples of the 2.70 mV of all devices,
-so the tail, the array and the switches add little. The pair and the latch are the shares that a trim of later
-work has to cover.
+The three shares add in quadrature to 1.49 mV, against 1.47 mV with all devices on the same array, so the
+tail, the array's switches and the sampler add little. The pair and the latch are the shares that a trim of
+later work has to cover.
 
 ## Bias
 
