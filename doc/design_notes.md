@@ -432,7 +432,8 @@ decision, so at the hot corners the kick also holds some of that leak and is an 
 
 The offset bench integrates with Gear at ngspice's default reltol of 1e-3 and its 0.1 ns step. Seeds 1 to 5
 at tt (extracted array, run once outside CI) read the same at the 0.05 ns step, and at reltol 1e-4 and 1e-5
-within 0.125 mV of it, two steps of the bisection's 62.5 uV (within 0.0625 mV on three of the five).
+0 to 0.125 mV higher, at most two steps of the bisection's 62.5 uV (one step or none on four seeds at 1e-4
+and on three at 1e-5).
 
 Each share below is the offset sigma of 30 fixed-seed samples of the offset bench at tt with only that share's
 devices mismatched (`make offset-shares`, Gear, schematic array). Every other device of the kit had its
