@@ -183,7 +183,7 @@ Cases of the review of the first converter
        plates: 2.59 mV sigma at tt.
      - minor
      - The offset bench integrates with Gear (1.67 mV).
-     - offset bench, tt, 30 samples, in CI.
+     - offset bench, tt, extracted array, in CI.
 
 Cases of the review of the drawn-array and model work
 -----------------------------------------------------

@@ -94,7 +94,7 @@ foreach {share where} $shares {
     close $channel
 
     # Run the offset bench with that share alone, on the schematic array: the drawn array's extracted
-    # netlist is not rewritten above, so its switches would keep their mismatch in every share
+    # netlist is not rewritten above, so its switches and capacitors would keep their mismatch in every share
     set command [list signoff sim $folder/kei_split.toml offset --corner tt --schematic --samples $samples -j $jobs --out $folder/run]
     puts "offset_shares: $share: [join $command]"
     if {[catch {exec {*}$command 2>@1} output]} {

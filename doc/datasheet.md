@@ -156,7 +156,7 @@ noise estimate is 0.19 to 0.25 mV at the top plates. The resistor loads of 24 ko
 tracks the constant-gm bias over corners, and two minimum diode clamps keep a full-scale residue from
 dragging the top plate through the pair's gate capacitance. The StrongARM latch takes the preamplifier's
 outputs near VDD minus 0.45 V, and an SR stage holds DOUT through the latch reset. Offset sigma is 1.67 mV
-at tt in CI (offset bench, extracted array). On the schematic array the pair gives 0.99 mV, its loads
+at tt in CI (offset bench, extracted array). At tt on the schematic array the pair gives 0.99 mV, its loads
 0.32 mV and the latch 1.06 mV (offset shares, design notes).
 
 **Asynchronous loop.** The loop is clocked by READY and so takes each decision as soon as the latch resolves.

@@ -448,7 +448,7 @@ mismatch turned off inside its subcircuit. A sigma from 30 samples is known to a
 | Whole converter (CI, all devices, extracted array) | | 1.67 mV |
 
 The three shares add in quadrature to 1.49 mV, against 1.47 mV with all devices on the same array, so the
-tail, the array's switches and the sampler add little. The pair and the latch are the shares that a trim of
+tail, the array and the sampler add little. The pair and the latch are the shares that a trim of
 later work has to cover.
 
 ## Bias
